@@ -1,0 +1,44 @@
+"""Library build"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from uplatile import cells, layers
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def write_gds(name, folder):
+    """Draw one cell and write its GDS. Returns the drawn cell."""
+    drawn = cells.GENERATORS[name]()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.gds"
+    drawn.component.write_gds(path, with_metadata=False)
+    print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return drawn
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uplatile.build", description="Draw the row cells and write their views.")
+    parser.add_argument("what", choices=["gds", "views"], help="gds: layouts only; views: layouts, LEF, CDL and Verilog")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: every cell)")
+    args = parser.parse_args(argv)
+    layers.activate()
+
+    # Choose the cells
+    unknown = [name for name in args.cells if name not in cells.GENERATORS]
+    if unknown:
+        parser.error(f"no generator for {', '.join(unknown)}; the cells are {', '.join(cells.GENERATORS)}")
+    names = args.cells or list(cells.GENERATORS)
+
+    # Draw and write
+    drawn = {name: write_gds(name, ROOT / "build" / "gds") for name in names}
+    if args.what == "views":
+        from uplatile import views
+        views.write_all(drawn, ROOT / "views")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
