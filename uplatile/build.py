@@ -23,6 +23,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uplatile.build", description="Draw the row cells and write their views.")
     parser.add_argument("what", choices=["gds", "views"], help="gds: layouts only; views: layouts, LEF, CDL and Verilog")
     parser.add_argument("cells", nargs="*", help="cells to draw (default: every cell)")
+    parser.add_argument("--to", default="build/views", help="folder for the views (default build/views; views/ holds the committed ones)")
     args = parser.parse_args(argv)
     layers.activate()
 
@@ -36,7 +37,7 @@ def main(argv=None):
     drawn = {name: write_gds(name, ROOT / "build" / "gds") for name in names}
     if args.what == "views":
         from uplatile import views
-        views.write_all(drawn, ROOT / "views")
+        views.write_all(drawn, ROOT / args.to)
     return 0
 
 

@@ -210,17 +210,21 @@ def verilog(name):
     return "\n".join(lines)
 
 
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def write_all(drawn, folder):
     """Write every view of the drawn cells."""
     for sub in ("lef", "cdl", "verilog"):
         (folder / sub).mkdir(parents=True, exist_ok=True)
     site = folder / "lef" / f"{template.load()['site.name']}_site.lef"
     site.write_text(site_lef())
-    print(f"wrote {site.relative_to(ROOT)}")
+    print(f"wrote {shown(site)}")
     for name, cell in drawn.items():
         targets = {folder / "lef" / f"{name}.lef": lef(name, ROOT / "build" / "gds" / f"{name}.gds", cell.pins),
                    folder / "cdl" / f"{name}.cdl": cdl(name),
                    folder / "verilog" / f"{name}.v": verilog(name)}
         for path, text in targets.items():
             path.write_text(text)
-            print(f"wrote {path.relative_to(ROOT)}")
+            print(f"wrote {shown(path)}")
