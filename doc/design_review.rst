@@ -1,0 +1,245 @@
+Design review findings
+======================
+
+This page tracks what became of each finding of the Design review of the
+first plan, DR-1 to DR-12, and of two cases raised after that review. Use it
+to see which fix is in the library now, which test or run shows it, and which
+later step still owes work.
+
+The table gives one finding per row. The failing case says what would go
+wrong without the fix. The fix column gives the change to the design, or the
+reason why no change is needed. The test column names the check or bench that
+covers the fix. Where the row is marked *planned*, that test does not exist
+yet and comes with the step named in the status column.
+
+The status is given as of the first step of the build. In that step the five
+central row cells ``uplatile__tap_1``, ``uplatile__fill_1``,
+``uplatile__decap_4``, ``uplatile__conb_1`` and ``uplatile__inv_2`` are drawn
+and proven by the drc, abutment, lvs, pex, lef and original checks of
+``signoff``. The PLA tiles, the macro, characterisation and the block are not
+built yet. Each open row names the row of ``signoff/pending`` that keeps it
+listed in every sign-off run until the work is done.
+
+The status words mean the following.
+
+* **Done** means the fix is in the library and the named test runs in
+  ``make check``.
+* **Open** means nothing of the fix is built yet.
+* A status that names a part, such as *layer map done*, means only that part
+  is done and the rest is open.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 20 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+     - Status
+   * - DR-1
+     - An input that changes while CLK is high switches one literal on
+       before its complement switches off. A product line it discharges
+       cannot recharge until the next precharge, so OUT gives 0 where the
+       function gives 1. Static timing would also accept an input that
+       arrives just before CLK rises.
+     - serious
+     - Each input driver holds its input in a latch that is transparent
+       while CLK is low. The Liberty file gets latch groups, setup and hold
+       of each input to the rising edge of CLK, and delay arcs from CLK to
+       each output only. The setup time includes the settling of the
+       literal lines.
+     - Planned. The logic and arcs checks of ``signoff`` on the macro, and
+       the vectors bench with each input changed at the hold time.
+     - Open. Comes with the PLA tiles and macro (``scope:tiles:*``,
+       ``uplatile:spec:*``).
+   * - DR-2
+     - The layer map had no ``areaid.diode`` (81/23), so the antenna diode
+       would extract as plain diffusion and fail LVS. It also had no VIA2
+       and no met3, so the macro's met3 power straps could not be drawn.
+     - serious
+     - ``AREAID_DIODE``, ``VIA2``, ``MET3`` and the met3 pin and label
+       layers are in the layer map. The antenna diode is to be drawn under
+       81/23.
+     - ``tests/test_layers.py`` for the layer map. Planned, the lvs check
+       of ``uplatile__antdiode_2``, and the lef and routed checks of the
+       macro.
+     - Layer map done. The antenna diode is open and is drawn with the
+       other row cells after the central cells route in a block
+       (``scope:cell:uplatile__antdiode_2``).
+   * - DR-3
+     - An nfet narrower than 0.42 um inside ``areaid.standardc`` extracts
+       as ``special_nfet_01v8``. A schematic that names it ``nfet_01v8``
+       fails LVS, and that model has no bin below 0.42 um.
+     - serious
+     - A schematic names each device under 0.42 um
+       ``sky130_fd_pr__special_nfet_01v8`` or
+       ``sky130_fd_pr__special_pfet_01v8_hvt``, as the kit's own netlists
+       do.
+     - The lvs check of ``signoff`` on every row cell with such a device.
+     - The rule stands for later cells. No central cell has a device under
+       0.42 um, so no cell uses the rule yet.
+   * - DR-4
+     - The delay chain fell as slowly as it rose. After a precharge phase
+       shorter than the chain delay, clk_or was still high when CLK rose
+       again, and the OR plane evaluated onto precharged product lines, so
+       every output read 1.
+     - serious
+     - Each chain stage is a NAND with CLK followed by an inverter, so the
+       chain resets within one stage of CLK falling.
+     - Planned. The period bench at the minimum pulse widths, and the race
+       bench.
+     - Open. Comes with the PLA tiles and macro (``scope:tiles:*``,
+       ``uplatile:spec:*``).
+   * - DR-5
+     - The reported period of 1.1 (t_p + t_e) fails with a 50% duty cycle
+       clock whenever t_e exceeds 1.22 t_p, and no bench ran the macro at
+       the period it reported.
+     - serious
+     - The macro reports the minimum high and low widths of CLK, the duty
+       cycle and the period of a 50% clock beside the minimum period. The
+       widths are the Liberty ``min_pulse_width`` of CLK. The vectors run
+       at these widths and again 30% short of them.
+     - Planned. The period bench, and the pulse width part of the arcs
+       check.
+     - Open. Comes with the PLA macro and its characterisation
+       (``uplatile:spec:*``, ``scope:study:min_period``).
+   * - DR-6
+     - With ngspice's default gmin of 1e-12 S each junction gains 1.8 pA at
+       1.8 V. The kit's ``inv_2`` read 3.8 pA with A low at that gmin and
+       0.23 pA at 1e-16 S, so the leakage figures and their comparison with
+       the kit would have measured gmin.
+     - serious
+     - ``gmin=1e-16`` is set in the locked ``[spice] options`` of
+       ``signoff/uplatile.limits.toml``, which ``signoff`` and every project
+       deck use. The leakage bench must lie within 1.35 times of the kit's
+       Liberty on the kit's ``inv_2``, and must move by less than 1% when
+       gmin is cut tenfold.
+     - The locked option is checked by the lock check of ``signoff``.
+       Planned, the two tests of the leakage bench, and the leakage part of
+       the arcs check.
+     - Option locked. The leakage bench and its two tests are open and come
+       with characterisation (``uplatile:arcs``,
+       ``scope:study:leakage_beside_kit``).
+   * - DR-7
+     - With a race bound of 1 ps only, a two-stage chain chosen for a 10%
+       margin still passes with one stage removed, so the planted
+       ``short_delay_chain`` fault is not caught.
+     - serious
+     - The locked row ``rise_margin_share`` asks for a rising margin of at
+       least 10% of t_e at each corner. The chain has the fewest stages
+       that meet it, so one stage less fails by construction.
+     - Planned. The race bench, and the ``short_delay_chain`` fault.
+     - Row locked. The chain, the bench and the fault are open and come
+       with the PLA tiles and macro (``uplatile:spec:*``,
+       ``scope:fault:short_delay_chain``).
+   * - DR-8
+     - The time budget added up to exactly 60 minutes on 8 cores and to
+       about 90 minutes on 2, with no time for drawing or extraction.
+     - serious
+     - Budgets are set for 2 cores with 15% spare. CI places and routes only
+       the block of the latest step. ``.ci/run`` prints the time of each
+       stage.
+     - The stage times that ``.ci/run`` prints, read at every review.
+     - Done. ``.ci/run`` prints each stage's time.
+   * - DR-9
+     - One ngspice session per table spends 6 s loading models 156 times,
+       and the macro's tables at 3 s a point take about 88 core-minutes.
+     - serious
+     - One ngspice session per cell and corner, with every table of an arc
+       taken from the same transients. The macro's slowest vector is found
+       once and confirmed at the corners of the grid.
+     - Planned. The characterisation time that ``.ci/run`` prints.
+     - Open. Comes with characterisation (``uplatile:liberty``,
+       ``uplatile:arcs``).
+   * - DR-10
+     - A fault whose build is ``make`` characterises and routes everything
+       again, over 2 hours for five faults. A fault with no build never gets
+       the patched Python into the GDS, so it is not caught.
+     - serious
+     - Each fault's build is a narrow target, ``make gds CELL=<cell>`` for
+       a row cell and ``make macro-gds`` for the macro.
+     - The faults check of ``signoff``.
+     - Done for ``conb_no_output_contact``, whose build is
+       ``make gds CELL=uplatile__conb_1``. The other faults come with their
+       parts (``scope:fault:*``).
+   * - DR-11
+     - The modified logical effort method held the last stage at a fan-out
+       of 4, so the output inverter would have needed an input smaller than
+       the smallest inverter that can be drawn.
+     - minor
+     - The stage ahead of the last is held at a fan-out of 4, as in table
+       4.2 of the thesis Structured Logic Arrays as an Alternative to
+       Standard Cell ASIC, and no stage is smaller than the smallest tile
+       inverter.
+     - Planned. Logical effort tests against a hand calculation.
+     - Open. Comes with the PLA tiles and macro
+       (``scope:study:logical_effort``).
+   * - DR-12
+     - Beside a macro, OpenROAD leaves a row segment shorter than the tap
+       distance without a tap, so a pfet there breaks the latch-up rule.
+     - minor
+     - ``uplatile__tap_1`` is also placed as the end cap.
+     - Planned. The routed check of ``signoff`` (its DRC) on the block with
+       the macro.
+     - Open. Comes with the block that holds the macro
+       (``uplatile:routed``, ``scope:block:macro``).
+
+Cases from the second review of the plan
+----------------------------------------
+
+Two cases were raised after the first review. Both concern the PLA macro,
+which is not built yet. Nothing was simulated for either case in this step,
+because no macro exists to simulate. Both cases hold for the plan on reading.
+
+Case 1, no keeper on the dynamic lines
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the plan, the product lines and the OR lines of the clock-delayed PLA are
+held high only by their charge while CLK is high. Consider a sum line that
+must stay high so that OUT stays 0. If you hold CLK high for a long time, the
+sum line leaks down through its crosspoints that are off, and OUT can rise
+to a false 1. In a block that sleeps on this macro, that is a false wake.
+
+A rough estimate by hand shows the scale. A line of 10 fF that leaks 100 pA at
+100 C loses 0.9 V in 90 us, while a 1 kHz clock stays high for 500 us. The
+benches of the plan run only fast clocks, so none of them would show the
+fault.
+
+The case holds for the plan as written, which draws no keeper on either kind
+of line.
+
+The rule for the macro is the following. Each product line and each OR line
+gets a weak ``pfet_01v8_hvt`` keeper whose gate is driven by the inverter that
+the line drives. The vectors bench is run again at the ss corner with CLK held
+high for several milliseconds on each vector.
+
+Status: not built yet. The keeper comes with the tiles
+(``scope:tiles:*``), and the long vectors bench with the macro's benches
+(``uplatile:spec:*``).
+
+Case 2, the sleep bench with CLK high
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The sleep bench of the plan solves a DC operating point with CLK high for
+each of the 16 input vectors. With CLK high the input latches hold, so the
+input vector does not set the literal lines. The solver picks a latch state
+of its own, which may be the metastable point with crowbar current. The
+operating point also has no record of the precharge of the product and OR
+lines. ``leak_clk_high_na`` can therefore be wrong, and with it
+``leak_sleep_na`` and ``sleep_phase``.
+
+The case holds for the plan as written, which asks for a DC operating point
+with CLK high.
+
+The rule for the macro is the following. For each vector, the bench runs a
+transient that applies the inputs with CLK low, raises CLK, and measures the
+supply current once it has settled. The bench accepts the figure only after
+it has checked that the literal lines match the vector.
+
+Status: not built yet. The bench comes with the macro's benches
+(``uplatile:spec:*``) and the sleep study (``scope:study:sleep_phase``).

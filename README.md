@@ -1,0 +1,58 @@
+# uplatile
+
+uplatile is a 12-track standard-cell library for the SKY130 process (sky130A) and, in later steps, a generator of clock-delayed PLA macros tiled from its own leaf cells. It is made for an always-on controller that sleeps most of its life, so sleep leakage is the figure that the library is judged by. The project's own Python code draws every layout with gdsfactory, and the machine's `signoff` command proves it.
+
+This first step holds the five central row cells.
+
+| Cell | Function | Sites | Size (um) | Devices |
+|---|---|---|---|---|
+| `uplatile__tap_1` | ties the nwell to VPWR and the substrate to VGND | 1 | 0.46 by 4.08 | ntap, ptap |
+| `uplatile__fill_1` | filler | 1 | 0.46 by 4.08 | none |
+| `uplatile__decap_4` | gate-tied decoupling capacitor | 4 | 1.84 by 4.08 | nfet_01v8, pfet_01v8_hvt |
+| `uplatile__conb_1` | tie high (HI) and tie low (LO), each from a device | 3 | 1.38 by 4.08 | pfet_01v8_hvt, nfet_01v8 |
+| `uplatile__inv_2` | Y = !A | 3 | 1.38 by 4.08 | two fingers each of nfet_01v8 and pfet_01v8_hvt |
+
+The row template, `templates/uplatile12t.toml`, fixes the site (0.46 um by 4.08 um), the rails, the pin grid, the wells and the implants. The user guide in `doc/library.md` describes the cells, the template and how they abut.
+
+## Requirements
+
+You need a machine with the SKY130 PDK under `$PDK_ROOT`, Python 3.11, and these tools on your PATH:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and planted faults |
+| Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA, Yosys | run by `signoff` |
+| GNU make, patch | the build, and the planted faults that `signoff` applies |
+
+The `signoff` command is a tool that the project needs. It judges what the project builds and builds nothing itself. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`.
+
+The Python environment in `.venv` is pinned in `requirements.txt`, made from `requirements.in`. It holds gdsfactory 9.45.0, which is the last gdsfactory release for Python 3.11, and pytest.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | makes `.venv` if it is missing, draws every cell into `build/gds/`, and writes the LEF, CDL and Verilog views into `build/views/` |
+| `make check` | builds as `make` does, runs the tests, then runs `signoff run signoff/uplatile.toml` whole and prints the open items |
+
+`make check` fails when the sign-off verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+While you work on one cell, `make gds CELL=uplatile__inv_2` redraws that cell's GDS alone. When you change a layout or a schematic, run `make views` to renew the committed views in `views/`. The sign-off check `rebuilt` compares them with those in `build/views/`.
+
+## Folders
+
+| Folder | Holds |
+|---|---|
+| `uplatile/` | the Python package: template loader, layer map, cell generators, view writers |
+| `templates/` | the row template |
+| `cells/` | the schematics, written apart from the layouts |
+| `views/` | the committed LEF, CDL and Verilog views, each with a header that names its generator |
+| `benches/` | ngspice decks |
+| `signoff/` | the sign-off configuration, the locked specification and the open items |
+| `tests/` | pytest tests, test cases and planted faults |
+| `doc/` | the user guide and the table of design review findings |
+| `build/` | GDS, extracted netlists and runs, never committed |
+
+## Continuous integration
+
+`.ci/run` installs what the build needs, prints the time of each stage and calls `make check`.
