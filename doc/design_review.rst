@@ -8,9 +8,9 @@ later step still owes work.
 
 The table gives one finding per row. The failing case says what would go
 wrong without the fix. The fix column gives the change to the design, or the
-reason why no change is needed. The test column names the check or bench that
-covers the fix. Where the row is marked *planned*, that test does not exist
-yet and comes with the step named in the status column.
+reason why no change is needed. The test column names the check or bench
+that covers the fix. Where that column says *Planned*, the tests named after
+that word do not exist yet and come with the step named in the status column.
 
 The status is given as of the first step of the build. In that step the five
 central row cells ``uplatile__tap_1``, ``uplatile__fill_1``,
@@ -22,8 +22,8 @@ listed in every sign-off run until the work is done.
 
 The status words mean the following.
 
-* **Done** means the fix is in the library and the named test runs in
-  ``make check``.
+* **Done** means the fix is in the project and the named test or run
+  exists.
 * **Open** means nothing of the fix is built yet.
 * A status that names a part, such as *layer map done*, means only that part
   is done and the rest is open.
@@ -65,9 +65,9 @@ Findings of the first review
      - ``AREAID_DIODE``, ``VIA2``, ``MET3`` and the met3 pin and label
        layers are in the layer map. The antenna diode is to be drawn under
        81/23.
-     - ``tests/test_layers.py`` for the layer map. Planned, the lvs check
-       of ``uplatile__antdiode_2``, and the lef and routed checks of the
-       macro.
+     - ``tests/test_layers.py`` for the layer map. Planned for the rest,
+       the lvs check of ``uplatile__antdiode_2``, and the lef and routed
+       checks of the macro.
      - Layer map done. The antenna diode is open and is drawn with the
        other row cells after the central cells route in a block
        (``scope:cell:uplatile__antdiode_2``).
@@ -82,7 +82,8 @@ Findings of the first review
        do.
      - The lvs check of ``signoff`` on every row cell with such a device.
      - The rule stands for later cells. No central cell has a device under
-       0.42 um, so no cell uses the rule yet.
+       0.42 um (the narrowest are the 0.42 um devices of ``conb_1``), so no
+       cell uses the rule yet.
    * - DR-4
      - The delay chain fell as slowly as it rose. After a precharge phase
        shorter than the chain delay, clk_or was still high when CLK rose
@@ -115,13 +116,13 @@ Findings of the first review
        the kit would have measured gmin.
      - serious
      - ``gmin=1e-16`` is set in the locked ``[spice] options`` of
-       ``signoff/uplatile.limits.toml``, which ``signoff`` and every project
-       deck use. The leakage bench must lie within 1.35 times of the kit's
-       Liberty on the kit's ``inv_2``, and must move by less than 1% when
-       gmin is cut tenfold.
-     - The locked option is checked by the lock check of ``signoff``.
-       Planned, the two tests of the leakage bench, and the leakage part of
-       the arcs check.
+       ``signoff/uplatile.limits.toml``. ``signoff`` uses it, and every
+       project deck is to use it. The leakage bench must lie within 1.35
+       times of the kit's Liberty on the kit's ``inv_2``, and must move by
+       less than 1% when gmin is cut tenfold.
+     - The lock check of ``signoff`` keeps the limits file equal to its
+       locked copy. Planned for the rest, the two tests of the leakage
+       bench, and the leakage part of the arcs check.
      - Option locked. The leakage bench and its two tests are open and come
        with characterisation (``uplatile:arcs``,
        ``scope:study:leakage_beside_kit``).
@@ -141,10 +142,10 @@ Findings of the first review
      - The time budget added up to exactly 60 minutes on 8 cores and to
        about 90 minutes on 2, with no time for drawing or extraction.
      - serious
-     - Budgets are set for 2 cores with 15% spare. CI places and routes only
-       the block of the latest step. ``.ci/run`` prints the time of each
-       stage.
-     - The stage times that ``.ci/run`` prints, read at every review.
+     - Budgets are set for 2 cores with 15% spare. CI is to place and route
+       only the block of the latest step. ``.ci/run`` prints the time of
+       each stage.
+     - The stage times that ``.ci/run`` prints, compared from run to run.
      - Done. ``.ci/run`` prints each stage's time.
    * - DR-9
      - One ngspice session per table spends 6 s loading models 156 times,
@@ -161,12 +162,13 @@ Findings of the first review
        again, over 2 hours for five faults. A fault with no build never gets
        the patched Python into the GDS, so it is not caught.
      - serious
-     - Each fault's build is a narrow target, ``make gds CELL=<cell>`` for
-       a row cell and ``make macro-gds`` for the macro.
+     - Each fault's build is a narrow target. A row cell's fault uses
+       ``make gds CELL=<cell>``, and a fault in the macro uses
+       ``make macro-gds``, which is added with the macro.
      - The faults check of ``signoff``.
      - Done for ``conb_no_output_contact``, whose build is
        ``make gds CELL=uplatile__conb_1``. The other faults come with their
-       parts (``scope:fault:*``).
+       parts (the ``scope:fault:`` rows).
    * - DR-11
      - The modified logical effort method held the last stage at a fan-out
        of 4, so the output inverter would have needed an input smaller than
@@ -194,7 +196,7 @@ Cases from the second review of the plan
 
 Two cases were raised after the first review. Both concern the PLA macro,
 which is not built yet. Nothing was simulated for either case in this step,
-because no macro exists to simulate. Both cases hold for the plan on reading.
+because no macro exists to simulate.
 
 Case 1, no keeper on the dynamic lines
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -202,25 +204,21 @@ Case 1, no keeper on the dynamic lines
 In the plan, the product lines and the OR lines of the clock-delayed PLA are
 held high only by their charge while CLK is high. Consider a sum line that
 must stay high so that OUT stays 0. If you hold CLK high for a long time, the
-sum line leaks down through its crosspoints that are off, and OUT can rise
-to a false 1. In a block that sleeps on this macro, that is a false wake.
+sum line leaks down through its off crosspoints, and OUT can rise to a
+false 1. In a block that sleeps on this macro, that is a false wake.
 
-A rough estimate by hand shows the scale. A line of 10 fF that leaks 100 pA at
-100 C loses 0.9 V in 90 us, while a 1 kHz clock stays high for 500 us. The
-benches of the plan run only fast clocks, so none of them would show the
-fault.
+Charge and current alone show the scale, with no simulation. A line of 10 fF
+that leaks 100 pA at 100 C loses 0.9 V in 90 us, while a 1 kHz clock with a
+50% duty cycle stays high for 500 us. The benches of the plan run only fast
+clocks, so none of them would show the fault.
 
-The case holds for the plan as written, which draws no keeper on either kind
-of line.
+On reading, the case holds for the plan as written, which draws no keeper on
+either kind of line.
 
 The rule for the macro is the following. Each product line and each OR line
 gets a weak ``pfet_01v8_hvt`` keeper whose gate is driven by the inverter that
 the line drives. The vectors bench is run again at the ss corner with CLK held
 high for several milliseconds on each vector.
-
-Status: not built yet. The keeper comes with the tiles
-(``scope:tiles:*``), and the long vectors bench with the macro's benches
-(``uplatile:spec:*``).
 
 Case 2, the sleep bench with CLK high
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -228,18 +226,37 @@ Case 2, the sleep bench with CLK high
 The sleep bench of the plan solves a DC operating point with CLK high for
 each of the 16 input vectors. With CLK high the input latches hold, so the
 input vector does not set the literal lines. The solver picks a latch state
-of its own, which may be the metastable point with crowbar current. The
+of its own, possibly a metastable one that draws crowbar current. The
 operating point also has no record of the precharge of the product and OR
 lines. ``leak_clk_high_na`` can therefore be wrong, and with it
 ``leak_sleep_na`` and ``sleep_phase``.
 
-The case holds for the plan as written, which asks for a DC operating point
-with CLK high.
+On reading, the case holds for the plan as written, which asks for a DC
+operating point with CLK high.
 
 The rule for the macro is the following. For each vector, the bench runs a
 transient that applies the inputs with CLK low, raises CLK, and measures the
 supply current once it has settled. The bench accepts the figure only after
 it has checked that the literal lines match the vector.
 
-Status: not built yet. The bench comes with the macro's benches
-(``uplatile:spec:*``) and the sleep study (``scope:study:sleep_phase``).
+Status of the two cases
+^^^^^^^^^^^^^^^^^^^^^^^
+
+Neither rule is built yet. The rows below are in ``signoff/pending``, so
+every sign-off run lists them as open until the macro and its benches exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Case
+     - Status
+     - Pending rows that keep it open
+   * - Case 1, no keeper on the dynamic lines
+     - not built yet
+     - ``scope:tiles:*`` for the keeper in the tiles, and
+       ``uplatile:spec:*`` for the long vectors bench at ss
+   * - Case 2, the sleep bench with CLK high
+     - not built yet
+     - ``uplatile:spec:*`` and ``scope:study:sleep_phase`` for the sleep
+       bench

@@ -49,7 +49,10 @@ KIT_NAMES = {
 
 
 def kit_layers(path):
-    """Return the GDS layer and datatype of each layer name in a KLayout layer properties file."""
+    """Return the GDS layers and datatypes given to each layer name in a KLayout layer properties file.
+
+    The kit repeats a few names, such as 'boundary' on 235/0 and 236/0, so each name maps to a set.
+    """
     found = {}
     for properties in ElementTree.parse(path).getroot().iter("properties"):
         name = properties.findtext("name")
@@ -60,8 +63,7 @@ def kit_layers(path):
         # Read 'nwell.drawing - 64/20' and '64/20@1'
         kit_name = name.split(" - ")[0].strip()
         layer, datatype = source.split("@")[0].strip().split("/")
-        numbers = (int(layer), int(datatype))
-        assert found.setdefault(kit_name, numbers) == numbers, f"{path}: {kit_name} is given twice"
+        found.setdefault(kit_name, set()).add((int(layer), int(datatype)))
     return found
 
 
@@ -83,9 +85,9 @@ def kit():
 # Kit layer list
 
 def test_kit_file_read(kit):
-    print("checking the kit's layer list against the GDS numbers its names carry")
+    print("checking that the kit's layer list reads")
     assert len(kit) > len(KIT_NAMES)
-    assert kit["nwell.drawing"] == (64, 20)
+    assert kit["nwell.drawing"] == {(64, 20)}
 
 
 def test_missing_kit_file_fails(tmp_path):
@@ -128,7 +130,7 @@ def test_layer_matches_kit(kit, name):
     layers = project_layers()
     assert name in layers, f"{name} is not in uplatile.layers.LAYER"
     assert KIT_NAMES[name] in kit, f"{KIT_NAMES[name]} is not in the kit's layer list"
-    assert layers[name] == kit[KIT_NAMES[name]]
+    assert kit[KIT_NAMES[name]] == {layers[name]}, f"{name} is {layers[name]}, the kit's {KIT_NAMES[name]} {kit[KIT_NAMES[name]]}"
 
 
 def test_project_layers_distinct():

@@ -100,18 +100,20 @@ def load(path=DEFAULT):
     template = Template(path, values)
 
     # Check the row against the tracks
-    if template["grid.tracks"] < 1 or not whole(template["grid.tracks"], 1):
-        raise TemplateError(f"{path}: key grid.tracks must be a whole number, not {template['grid.tracks']}")
-    if abs(template.height - template["grid.tracks"] * template["grid.track_pitch"]) > 1e-6:
-        raise TemplateError(f"{path}: key site.height {template.height} is not {template['grid.tracks']:g} tracks of "
-                            f"{template['grid.track_pitch']} um")
-    if not whole(template.height, template["grid.track_pitch"]):
-        raise TemplateError(f"{path}: key site.height {template.height} is no whole number of {template['grid.track_pitch']} um tracks")
-
-    # Check the site against the grid
     grid = template["grid.manufacturing"]
     if grid <= 0:
         raise TemplateError(f"{path}: key grid.manufacturing must be positive")
+    if template["grid.tracks"] < 1 or not whole(template["grid.tracks"], 1):
+        raise TemplateError(f"{path}: key grid.tracks must be a whole number, not {template['grid.tracks']}")
+    for key in ("grid.track_pitch", "site.height"):
+        if template[key] <= 0 or not whole(template[key], grid):
+            raise TemplateError(f"{path}: key {key} {template[key]} is off the {grid} um grid")
+    if abs(template.height - template["grid.tracks"] * template["grid.track_pitch"]) > 1e-6:
+        raise TemplateError(f"{path}: key site.height {template.height} is no whole number of tracks: keys grid.tracks "
+                            f"{template['grid.tracks']:g} and grid.track_pitch {template['grid.track_pitch']} give "
+                            f"{template['grid.tracks'] * template['grid.track_pitch']:.4g} um")
+
+    # Check the site against the grid
     if template.site_width <= 0 or not whole(template.site_width, grid):
         raise TemplateError(f"{path}: key site.width {template.site_width} is no whole number of {grid} um grid steps")
     if not whole(template["pins.x_pitch"], template.site_width):

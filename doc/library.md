@@ -1,0 +1,101 @@
+# uplatile row cells
+
+This guide describes the row cells of uplatile, the row that they share, and how you place them in a block. The PLA macro and its tiles come in later steps.
+
+## The row
+
+Every row cell is drawn on the row template, `templates/uplatile12t.toml`. The template is the only place that holds the row's numbers. The cell generators, the LEF writer and the block flow read it through `uplatile.template.load()`.
+
+| Quantity | Template key | What it sets |
+|---|---|---|
+| Site | `site.*` | the site `uplatile12t`, CLASS CORE, SYMMETRY Y, declared in `views/lef/uplatile12t_site.lef` |
+| Row height | `site.height`, `grid.tracks`, `grid.track_pitch` | twelve horizontal tracks |
+| Rails | `rails.*` | VGND on the bottom edge and VPWR on the top edge, on met1, with li1 under each rail joined by one mcon a site |
+| Signal pins | `pins.*` | li1 pins centred on the crossings of the kit's li1 grid |
+| nwell | `well.*` | the lower edge at one height in every cell, the upper edge past the top edge, and the sides past both side edges, so that neighbours and flipped rows merge |
+| Implants | `well.nwell_bottom`, `implant.overhang` | nsdm below the nwell edge and psdm above it, both past the top and bottom edges |
+| hvtp | `well.nwell_bottom` | over the whole nwell area of the cell |
+| Tap distance | `taps.latchup_um` | derived, see below |
+
+The loader refuses a template with a missing key, a file that is not TOML, a row height that is not a whole number of tracks, and a site whose width does not divide the pin grid or lies off the 5 nm manufacturing grid. Each refusal names the file and the key.
+
+### Tap distance
+
+Only `uplatile__tap_1` ties the wells. Every other row cell is tapless, with VPB on the nwell and VNB on the substrate, as in sky130_fd_sc_hd. The kit's latch-up rule keeps every diffusion within 15 um of a tap of its own well. `uplatile.template.tap_distance()` turns that into the largest whole number of sites that stays within the rule, 32 sites or 14.72 um. The block flow gives this figure to OpenROAD's tapcell as the distance between taps.
+
+### Keeping neighbours clean
+
+A cell must stay clean beside any other cell, mirrored or not, in a row and in the flipped row above or below. The generators keep these margins from each side edge, which are half of the kit's spacing rules.
+
+| Layer | Margin from a side edge | Kit rule |
+|---|---|---|
+| diff and tap | at least 0.135 um | difftap.3, 0.27 um |
+| poly | at least 0.105 um | poly.2, 0.21 um |
+| li1, except the rails | at least 0.085 um | li.3, 0.17 um |
+| npc | at least 0.135 um | npc.2, 0.27 um |
+
+The rails, nwell, hvtp and implants run to the side edges and merge with the neighbour's.
+
+## Cells
+
+### Ports
+
+Port names follow sky130_fd_sc_hd. Every cell has the supply ports below.
+
+| Port | Layer | Direction | Connects to |
+|---|---|---|---|
+| VPWR | met1 | inout | the top rail |
+| VGND | met1 | inout | the bottom rail |
+| VPB | nwell | inout | the nwell, tied to VPWR only in `uplatile__tap_1` |
+| VNB | substrate | inout | the substrate, tied to VGND only in `uplatile__tap_1` |
+
+The signal ports are on li1.
+
+| Cell | Port | Direction | Function |
+|---|---|---|---|
+| `uplatile__inv_2` | A | input | |
+| `uplatile__inv_2` | Y | output | Y = !A |
+| `uplatile__conb_1` | HI | output | 1, from the drain of a pfet_01v8_hvt |
+| `uplatile__conb_1` | LO | output | 0, from the drain of an nfet_01v8 |
+
+### Devices
+
+| Cell | Devices | Notes |
+|---|---|---|
+| `uplatile__tap_1` | an ntap under VPWR and a ptap under VGND | no transistor |
+| `uplatile__fill_1` | none | rails, wells and implants only |
+| `uplatile__decap_4` | nfet_01v8 W 0.9 um L 1.03 um, pfet_01v8_hvt W 1.4 um L 1.03 um | each gate on the opposite rail, so no gate oxide sees a signal |
+| `uplatile__conb_1` | pfet_01v8_hvt and nfet_01v8, both W 0.42 um | cross-coupled, so neither output comes straight from a rail |
+| `uplatile__inv_2` | two fingers of nfet_01v8 W 0.65 um and two of pfet_01v8_hvt W 1.0 um | the kit's inv_2 device sizes, so that leakage compares like with like |
+
+The schematics in `cells/` name every device as the kit's netlists do. A device narrower than 0.42 um under areaid.standardc is extracted by Magic as `sky130_fd_pr__special_nfet_01v8` or `special_pfet_01v8_hvt`, so its schematic must use that name. No central cell has such a device.
+
+### Decoupling capacitance
+
+`uplatile__decap_4` has no logic, so the bench `benches/decap.sp` stands in for the logic check. It measures the small-signal capacitance between VPWR and VGND at 1 MHz, once at the corner's supply and once at 0 V as at power-up, and the DC current from VPWR. The sign-off rows `decap_capacitance`, `decap_capacitance_zero_bias` and `decap_leakage` in `signoff/uplatile.toml` hold it to the figures that you can rely on.
+
+| Figure | Guaranteed | tt, 1.80 V, 25 C | ss, 1.60 V, 100 C |
+|---|---|---|---|
+| Capacitance at the supply (fF) | at least 18 | 20.48 | 20.12 |
+| Capacitance at 0 V (fF) | at least 7.5 | 8.96 | 8.41 |
+| Leakage from VPWR (pA) | at most 1 | below 0.001 | below 0.001 |
+
+The measured columns come from `signoff sim signoff/uplatile.toml decap --corner tt` and `--corner ss` on the extracted cell. The kit's transistor models have no gate tunnelling, and the extraction draws the well junction as a capacitor only, so the simulated leakage of a sound decap is a rounding residue. The leakage row therefore catches a DC path that a fault adds, and says nothing about the true gate leakage of the oxide. A hand calculation of the oxide capacitance, C_ox W L with the kit's oxide thicknesses, gives 19.5 fF at the supply, and `tests/test_decap_bench.py` compares the bench with it.
+
+### Area beside the kit
+
+The areas come from the figures `CELL.area_um2` of `signoff run signoff/uplatile.toml`. The kit's cells are the sky130_fd_sc_hd cells of the same function, 2.72 um high.
+
+| Cell | Sites | Area (um2) | Kit cell | Kit area (um2) | Ratio |
+|---|---|---|---|---|---|
+| `uplatile__tap_1` | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 |
+| `uplatile__fill_1` | 1 | 1.877 | sky130_fd_sc_hd__fill_1 | 1.251 | 1.50 |
+| `uplatile__decap_4` | 4 | 7.507 | sky130_fd_sc_hd__decap_4 | 5.005 | 1.50 |
+| `uplatile__conb_1` | 3 | 5.630 | sky130_fd_sc_hd__conb_1 | 3.754 | 1.50 |
+| `uplatile__inv_2` | 3 | 5.630 | sky130_fd_sc_hd__inv_2 | 3.754 | 1.50 |
+
+The plan aimed at two sites for `uplatile__inv_2` and `uplatile__conb_1`, which would have matched the kit's area. Two sites do not fit a transistor with a contact on each side of its gate. From left to right such a device needs 0.04 um of diffusion past the contact, the 0.17 um contact, 0.05 um to the gate, the 0.15 um gate and the same again on the other side, which makes 0.67 um. Two sites give 0.92 um, less the 0.135 um margin on each side, which leaves 0.65 um. A gate that runs along the row instead leaves no room to bring its poly out to a contact. Both cells therefore take three sites, like the kit's, and carry two fingers (inv_2) or two side-by-side devices (conb_1).
+
+## Checking a cell
+
+Run `make gds CELL=NAME` to redraw one cell, then `signoff run signoff/uplatile.toml --only drc,abutment,lvs,lef` to check it while you work. Run `make views` when the layout or the schematic changes, and commit the views together with the change.
