@@ -55,4 +55,12 @@ While you work on one cell, `make gds CELL=uplatile__inv_2` redraws that cell's 
 
 ## Continuous integration
 
-`.ci/run` installs what the build needs, prints the time of each stage and calls `make check`.
+`.ci/run` installs what the build needs, prints the time of each stage and calls `make check`. The times below come from `bash .ci/run` on a clean clone of commit fadd0b9, with an empty HOME, on a machine with 8 cores. The last row comes from `taskset -c 0,1 signoff run signoff/uplatile.toml` on the same commit, which holds the run to 2 cores as the budget assumes.
+
+| Stage | Time |
+|---|---|
+| venv: Python environment from PyPI | 117 s |
+| library: every cell and its views | 4 s |
+| check: pytest and the whole sign-off with one planted fault | 41 s |
+| all stages | 162 s |
+| sign-off alone on 2 cores | 32 s |
