@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def write_gds(name, folder):
     """Draw one cell and write its GDS. Returns the drawn cell."""
     drawn = cells.GENERATORS[name]()
+    drawn.component.flatten()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"
     drawn.component.write_gds(path, with_metadata=False)

@@ -27,9 +27,9 @@ def decap_4():
     # Channel contacts to the own rail
     for x in (left, right):
         li = cell.contacts(x, *NDIFF)
-        cell.rect(LAYER.LI1, li[0], 0, li[2], li[1])
+        cell.strap(x, 0, li[1])
         li = cell.contacts(x, *PDIFF)
-        cell.rect(LAYER.LI1, li[0], li[3], li[2], cell.height)
+        cell.strap(x, li[3], cell.height)
 
     # Gate contacts, each strapped to the opposite rail
     nfet_x, pfet_x = t.pin_x(1) - 0.04, t.pin_x(2) + 0.04
@@ -38,8 +38,8 @@ def decap_4():
     cell.poly_contact(nfet_x, nfet_y)
     pad = cell.poly_contact(pfet_x, pfet_y)
     cell.rect(LAYER.POLY, pad[0], pad[3], pad[2], PDIFF[0] - POLY_ENDCAP)
-    cell.rect(LAYER.LI1, nfet_x - 0.085, nfet_y, nfet_x + 0.085, cell.height)
-    cell.rect(LAYER.LI1, pfet_x - 0.085, 0, pfet_x + 0.085, pfet_y)
+    cell.strap(nfet_x, nfet_y, cell.height)
+    cell.strap(pfet_x, 0, pfet_y)
 
     # Merge the two npc openings, which lie closer than the npc spacing.
     reach = LICON / 2 + NPC_LICON_ENCLOSURE

@@ -34,14 +34,14 @@ def inv_2():
     # Sources to the rails
     for x in (columns[0], columns[2]):
         li = cell.contacts(x, *ndiff)
-        cell.rect(LAYER.LI1, li[0], 0, li[2], li[1])
+        cell.strap(x, 0, li[1])
         li = cell.contacts(x, *pdiff)
-        cell.rect(LAYER.LI1, li[0], li[3], li[2], cell.height)
+        cell.strap(x, li[3], cell.height)
 
     # Shared drain column
     low = cell.contacts(columns[1], *ndiff)
     high = cell.contacts(columns[1], *pdiff)
-    cell.rect(LAYER.LI1, low[0], low[1], low[2], high[3])
+    cell.strap(columns[1], low[1], high[3])
 
     # Pins
     cell.rect(LAYER.LI1, t.pin_x(0) - 0.085, input_y - 0.085, pad[2] - 0.05, input_y + 0.085)

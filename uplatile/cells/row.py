@@ -52,6 +52,17 @@ class RowCell:
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def wire(self, cross_section, points):
+        """A wire through points, drawn with one of the project's cross-sections."""
+        import gdsfactory as gf
+
+        path = gf.Path([(snap(x), snap(y)) for x, y in points])
+        self.component.add_ref(path.extrude(cross_section))
+
+    def strap(self, x, y0, y1):
+        """A vertical li1 wire of the kit's least width, centred on x."""
+        self.wire("li1", [(x, min(y0, y1)), (x, max(y0, y1))])
+
     def label(self, text, layer, x, y):
         self.component.add_label(text, position=(snap(x), snap(y)), layer=layer)
 

@@ -19,11 +19,11 @@ def tap_1():
     bottom, top = implant + TAP_IMPLANT_ENCLOSURE, t.nwell_bottom - space - TAP_IMPLANT_ENCLOSURE
     cell.rect(LAYER.TAP, left, bottom, right, top)
     li = cell.contacts(x, bottom, top, end=TAP_LICON_ENCLOSURE)
-    cell.rect(LAYER.LI1, li[0], 0, li[2], li[1])
+    cell.strap(x, 0, li[1])
 
     # Ntap to VPWR
     bottom, top = t.nwell_bottom + space + TAP_IMPLANT_ENCLOSURE, cell.height - implant - TAP_IMPLANT_ENCLOSURE
     cell.rect(LAYER.TAP, left, bottom, right, top)
     li = cell.contacts(x, bottom, top, end=TAP_LICON_ENCLOSURE)
-    cell.rect(LAYER.LI1, li[0], li[3], li[2], cell.height)
+    cell.strap(x, li[3], cell.height)
     return cell
