@@ -36,19 +36,19 @@ def conb_1():
 
     # Sources to the rails
     li = cell.contacts(middle, *ndiff)
-    cell.rect(LAYER.LI1, li[0], 0, li[2], li[1])
+    cell.strap(middle, 0, li[1])
     li = cell.contacts(middle, *pdiff)
-    cell.rect(LAYER.LI1, li[0], li[3], li[2], cell.height)
+    cell.strap(middle, li[3], cell.height)
 
     # HI: pfet drain down to the nfet gate
     li = cell.contacts(left, *pdiff)
     cell.rect(LAYER.LI1, t.pin_x(0) - 0.085, high_y - 0.085, high_pad[2] - 0.05, high_y + 0.085)
-    cell.rect(LAYER.LI1, li[0], high_y, li[2], li[1])
+    cell.strap(left, high_y, li[1])
 
     # LO: nfet drain up to the pfet gate
     li = cell.contacts(right, *ndiff)
     cell.rect(LAYER.LI1, low_pad[0] + 0.05, low_y - 0.085, t.pin_x(2) + 0.085, low_y + 0.085)
-    cell.rect(LAYER.LI1, li[0], li[3], li[2], low_y)
+    cell.strap(right, li[3], low_y)
 
     # Pins
     cell.pin("HI", 0, 4, "OUTPUT")
