@@ -195,8 +195,10 @@ Cases from the second review of the plan
 ----------------------------------------
 
 Two cases were raised after the first review. Both concern the PLA macro,
-which is not built yet. Nothing was simulated for either case in this step,
-because no macro exists to simulate.
+which is not built yet. No deck of the macro was simulated in this step,
+because no macro exists. The review of the changed plan in the next section
+ran small decks of single lines with sizes of its own, which show each
+mechanism but are not the macro's figures.
 
 Case 1, no keeper on the dynamic lines
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -205,20 +207,24 @@ In the plan, the product lines and the OR lines of the clock-delayed PLA are
 held high only by their charge while CLK is high. Consider a sum line that
 must stay high so that OUT stays 0. If you hold CLK high for a long time, the
 sum line leaks down through its off crosspoints, and OUT can rise to a
-false 1. In a block that sleeps on this macro, that is a false wake.
+false 1. In a block that sleeps on this macro, that is a false wake. A product
+line that is true, and so high, droops the same way. Its prod_buf then falls,
+and the output that it should raise is lost.
 
-Charge and current alone show the scale, with no simulation. A line of 10 fF
-that leaks 100 pA at 100 C loses 0.9 V in 90 us, while a 1 kHz clock with a
-50% duty cycle stays high for 500 us. The benches of the plan run only fast
-clocks, so none of them would show the fault.
+Charge and current alone show the scale. A line of 10 fF that leaks 100 pA at
+100 C loses 0.9 V in 90 us, while a 1 kHz clock with a 50% duty cycle stays
+high for 500 us. The benches of the plan run only fast clocks, so none of them
+would show the fault.
 
 On reading, the case holds for the plan as written, which draws no keeper on
 either kind of line.
 
 The rule for the macro is the following. Each product line and each OR line
 gets a weak ``pfet_01v8_hvt`` keeper whose gate is driven by the inverter that
-the line drives. The vectors bench is run again at the ss corner with CLK held
-high for several milliseconds on each vector.
+the line drives. The generator always places both kinds. The sleep bench
+bounds the lowest voltage of a line that is held high with CLK high, at ss and
+at a hot corner with fast nfets, so that a missing or too weak keeper fails a
+row. R2-3 below explains why a long hold in the vectors bench is not enough.
 
 Case 2, the sleep bench with CLK high
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -234,10 +240,12 @@ lines. ``leak_clk_high_na`` can therefore be wrong, and with it
 On reading, the case holds for the plan as written, which asks for a DC
 operating point with CLK high.
 
-The rule for the macro is the following. For each vector, the bench runs a
-transient that applies the inputs with CLK low, raises CLK, and measures the
-supply current once it has settled. The bench accepts the figure only after
-it has checked that the literal lines match the vector.
+The rule for the macro is the following. For each vector, a transient applies
+the inputs with CLK low and raises CLK. A DC operating point then starts from
+the transient's end state, and the bench accepts it only when the literal
+lines, the product lines, the OR lines and the outputs all match the Python
+evaluation of the personality. The bench prints how many vectors it accepted
+in each phase, and a row asks for all 16.
 
 Status of the two cases
 ^^^^^^^^^^^^^^^^^^^^^^^
@@ -254,9 +262,118 @@ every sign-off run lists them as open until the macro and its benches exist.
      - Pending rows that keep it open
    * - Case 1, no keeper on the dynamic lines
      - not built yet
-     - ``scope:tiles:*`` for the keeper in the tiles, and
-       ``uplatile:spec:*`` for the long vectors bench at ss
+     - ``scope:tiles:*`` for the keepers in the tiles, and
+       ``uplatile:spec:*`` for the bound on the held line
    * - Case 2, the sleep bench with CLK high
      - not built yet
      - ``uplatile:spec:*`` and ``scope:study:sleep_phase`` for the sleep
        bench
+
+Review of the changed plan
+--------------------------
+
+The rules of the two cases, and the width of three sites for ``inv_2`` and
+``conb_1``, changed the plan. One reviewer who saw only the requirements and
+the changed plan looked for cases where the changes fail. Its figures come
+from small ngspice decks of single lines, with crosspoint, foot, precharge
+and keeper sizes that it chose (keeper ``pfet_01v8_hvt`` W 0.42 um L 1.0 um,
+lines of 10 fF), at ``gmin=1e-16``. They show each mechanism and are not the
+macro's figures. Every finding concerns parts that are not built yet, except
+R2-8, whose area part is stated in the user guide now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix for the macro
+     - Test or run
+     - Status
+   * - R2-1
+     - The keeper slows the evaluation of a product line, mostly by the gate
+       load of its length on the first inter-plane inverter. In the
+       reviewer's deck the fall of prod_buf took 18% longer at tt. A delay
+       chain that met the 10% race rule without keepers by the fewest stages
+       then misses it, and clk_or can rise while a prod_buf is still high.
+     - serious
+     - Size the first inter-plane inverter for the keeper's load, and choose
+       the chain's stage count on the extracted macro with its keepers. The
+       ``short_delay_chain`` fault is made against that chain.
+     - Planned. The race and period benches.
+     - Open (``uplatile:spec:*``, ``scope:tiles:*``).
+   * - R2-2
+     - Without a keeper on the product lines, a true product droops and the
+       output that it should raise is lost after milliseconds at 100 C. The
+       product keeper is needed for that reason, not against a false
+       product.
+     - serious
+     - The generator always places both keepers. Race margin is won back by
+       sizing, never by dropping product keepers.
+     - Planned. The bound on the held line in the sleep bench.
+     - Open (``scope:tiles:*``, ``uplatile:spec:*``).
+   * - R2-3
+     - A long hold in the vectors bench at ss catches only OR lines with
+       several off crosspoints. In the reviewer's deck a line with one off
+       crosspoint never flipped within 50 ms at ss and 100 C.
+     - serious
+     - Bound the lowest voltage of a held-high line with CLK high instead, at
+       ss and at a hot corner with fast nfets. The vectors bench stays at 16
+       vectors.
+     - Planned. The sleep bench.
+     - Open (``uplatile:spec:*``).
+   * - R2-4
+     - A ``pfet_01v8_hvt`` of W 0.42 um and L 0.5 um stops ngspice at ss
+       with a model error, and a keeper of the least length fights the
+       pull-down too hard at the kit's fs section.
+     - minor
+     - Take the keeper's length from geometries that run at every process
+       section, and check the ratio of keeper to pull-down at fs too.
+     - Planned. A test that solves an operating point of each device
+       geometry at each section.
+     - Open (``scope:tiles:*``).
+   * - R2-5
+     - A current read at the end of a transient has not settled. At tt and
+       25 C a node between two off nfets read 4 times its DC current after
+       1 ms.
+     - serious
+     - Use the transient only to set the state, then solve a DC operating
+       point from its end state.
+     - Planned. The sleep bench.
+     - Open (``scope:study:sleep_phase``).
+   * - R2-6
+     - A sleep bench that drops vectors whose state does not match would
+       take its largest current over fewer than 16 vectors. With keepers the
+       lines are bistable too, so the literals alone do not prove the state.
+     - serious
+     - Compare literals, product lines, OR lines and outputs with the Python
+       evaluation, print the count of accepted vectors, and bind it at 16.
+     - Planned. The sleep bench.
+     - Open (``scope:study:sleep_phase``).
+   * - R2-7
+     - A keeper on an OR line that is gated by the output inverter fights
+       for as long as OUT takes to rise, which depends on the block's load
+       on OUT.
+     - minor
+     - Drive the OR line's keeper from a small inverter of its own.
+     - Planned. The effort bench and the CLK to OUT tables.
+     - Open (``scope:tiles:*``).
+   * - R2-8
+     - The 0.67 um of diffusion for a gate with a contact on each side holds
+       only under ``areaid.standardc``. Macro tiles need 0.68 um. Our
+       three-site cells are 1.5 times the area of the kit's cells of the
+       same function, because the row is 1.5 times taller.
+     - minor
+     - Take the contact-to-gate spacing from the cell's context, row cell or
+       tile. State the area ratio beside the kit.
+     - ``doc/library.md`` states the ratio. Planned. DRC of every tile.
+     - Area stated. The tile rule is open (``scope:tiles:*``).
+
+The reviewer found these parts of the changed plan sound. Both keepers
+together held every line for 5 ms at each corner it ran. The keeper does not
+shrink the falling-edge margin, and adds no current in the CLK-low sleep
+phase, where its source and drain are both at VPWR. The CLK-low operating
+point has no latch ambiguity, because the latches are transparent and
+precharge drives every line. The tap distance and the end-cap taps do not
+depend on the cell widths.
