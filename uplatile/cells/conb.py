@@ -6,7 +6,7 @@ from uplatile.cells.row import GATE_LENGTH, LAYER, POLY_ENDCAP, RowCell
 WIDTH = 0.42
 NDIFF_BOTTOM = 0.80
 PDIFF_BOTTOM = 2.50
-HALF = 0.67
+DIFFUSION_LENGTH = 0.67
 
 
 def conb_1():
@@ -19,8 +19,8 @@ def conb_1():
     high_y, low_y = t.pin_y(4), t.pin_y(6)
 
     # The pfet on the left and the nfet on the right, sharing the middle column
-    cell.rect(LAYER.DIFF, left - 0.125, pdiff[0], left - 0.125 + HALF, pdiff[1])
-    cell.rect(LAYER.DIFF, right + 0.125 - HALF, ndiff[0], right + 0.125, ndiff[1])
+    cell.rect(LAYER.DIFF, left - 0.125, pdiff[0], left - 0.125 + DIFFUSION_LENGTH, pdiff[1])
+    cell.rect(LAYER.DIFF, right + 0.125 - DIFFUSION_LENGTH, ndiff[0], right + 0.125, ndiff[1])
     pgate = (left + 0.135, left + 0.135 + GATE_LENGTH)
     ngate = (middle + 0.135, middle + 0.135 + GATE_LENGTH)
 
