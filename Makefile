@@ -39,17 +39,18 @@ views: $(PYTHON)
 	$(MAKE) extract
 	$(PYTHON) -m uplatile.characterise --to views
 
-# Block: the wrapper placed and routed with OpenROAD-flow-scripts on the project's platform
+# Blocks: the wrapper placed and routed with OpenROAD-flow-scripts on the project's platform and on the kit's
 block: library
 	PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) sh flow/block.sh
 
-# Renew the generated pages: the sizing study, leakage beside the kit, the logical-effort fit, the pictures and the datasheets
+# Renew the generated pages: the sizing study, leakage beside the kit, the logical-effort fit, the pictures, the datasheets and the block
 docs: library block
 	$(PYTHON) -m uplatile.sizing
 	$(PYTHON) -m uplatile.leakage
 	$(PYTHON) -m uplatile.effort
 	$(PYTHON) -m uplatile.pictures --block build/block/6_final.gds
 	$(PYTHON) -m uplatile.datasheets
+	$(PYTHON) -m uplatile.block page
 
 # Tests, then the whole sign-off, which compares the committed views with those just built.
 # The open items are printed whatever the verdict.

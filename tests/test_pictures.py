@@ -112,3 +112,46 @@ def test_unreadable_layer_properties_fail(gds, tmp_path):
     broken.write_text("not a layer properties file\n")
     with pytest.raises(pictures.PictureError, match=re.escape(f"{broken}: KLayout can't read it")):
         pictures.render(gds, pictures.CELL_LAYERS, broken, cell=CELL, height=pictures.CELL_HEIGHT)
+
+
+def placed_rows(path, lower, upper):
+    """A GDS with the given row cells placed in two rows, each cell 1.84 um wide and 4.08 um high."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("wrapper")
+    masters = {}
+    for bottom, names in ((0.0, lower), (4.08, upper)):
+        for index, name in enumerate(names):
+            if name not in masters:
+                masters[name] = layout.create_cell(name)
+                masters[name].shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, 1.84, 4.08))
+            top.insert(db.DCellInstArray(masters[name].cell_index(), db.DTrans(db.DVector(index * 1.84, bottom))))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("richer", ["upper", "lower"])
+def test_row_window_takes_the_row_with_most_kinds(tmp_path, richer):
+    print(f"finding the row window with the {richer} row holding more kinds of row cell")
+    few = ["uplatile__tap_1", "uplatile__inv_2", "uplatile__inv_2"]
+    many = ["uplatile__tap_1", "uplatile__inv_2", "uplatile__nand2b_1"]
+    lower, upper = (few, many) if richer == "upper" else (many, few)
+    window = pictures.row_window(placed_rows(tmp_path / "rows.gds", lower, upper))
+    assert window.bottom == pytest.approx(4.08 if richer == "upper" else 0.0)
+    assert window.width() == pytest.approx(pictures.ROW_LENGTH)
+    assert window.height() == pytest.approx(4.08)
+
+
+def test_row_window_without_row_cells_fails(tmp_path):
+    print("finding the row window in a GDS with no row cell")
+    path = placed_rows(tmp_path / "rows.gds", ["nokit__inv_1"], ["nokit__inv_1"])
+    with pytest.raises(pictures.PictureError, match="no row cell placed in wrapper"):
+        pictures.row_window(path)
+
+
+def test_row_window_of_garbled_gds_fails(tmp_path):
+    print("finding the row window in a file that is not GDS")
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a layout")
+    with pytest.raises(pictures.PictureError, match="can't read it"):
+        pictures.row_window(path)

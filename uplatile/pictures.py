@@ -7,6 +7,7 @@ import sys
 import zlib
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 from uplatile import cells
@@ -25,9 +26,13 @@ BOUNDARY = "prBoundary.boundary"
 
 # Picture size and style
 CELL_HEIGHT = 560
-BLOCK_WIDTH = 1000
+BLOCK_WIDTH = 700
+ROW_WIDTH = 1000
 OVERSAMPLING = 2
 LIMIT_BYTES = 300_000
+
+# Length of the row drawn up close, in microns
+ROW_LENGTH = 30.0
 
 # Leave 2% of the longer side around the shapes, so that the rails and the nwell edge stay clear of the frame.
 MARGIN = 0.02
@@ -59,10 +64,11 @@ def described(layers):
     return ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def render(gds, layers, properties, cell=None, height=None, width=None):
+def render(gds, layers, properties, cell=None, height=None, width=None, window=None):
     """Pixels of one cell of a GDS file, or of its only top cell, with the given kit layers shown.
 
-    Give either height or width; the other side follows from the cell's extent.
+    Give either height or width; the other side follows from the cell's extent, or from the window
+    (a klayout.db.DBox in microns) where one is given.
     """
     gds, properties = Path(gds), Path(properties)
     for path in (gds, properties):
@@ -116,10 +122,10 @@ def render(gds, layers, properties, cell=None, height=None, width=None):
     if missing:
         raise PictureError(f"{properties}: no entry for {', '.join(missing)}")
 
-    # Frame the cell
-    extent = top.dbbox()
+    # Frame the cell or the window
+    extent = top.dbbox() if window is None else window
     if extent.empty():
-        raise PictureError(f"{gds}: cell {top.name} is empty")
+        raise PictureError(f"{gds}: cell {top.name} is empty" if window is None else f"{gds}: empty window")
     margin = MARGIN * max(extent.width(), extent.height())
     frame = extent.enlarged(margin, margin)
     if height is not None:
@@ -129,6 +135,39 @@ def render(gds, layers, properties, cell=None, height=None, width=None):
 
     # Draw, with line widths and stipples scaled to the oversampling
     return view.get_pixels_with_options(width, height, 0, OVERSAMPLING, 0, frame)
+
+
+def row_window(gds):
+    """A window of ROW_LENGTH microns along one row of the block, where it holds the most kinds of row cell."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise PictureError(f"{gds}: KLayout can't read it ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise PictureError(f"{gds}: {len(tops)} top cells, expected one")
+
+    # Group the row cells by row
+    rows = {}
+    for instance in tops[0].each_inst():
+        name = instance.cell.name
+        if name in cells.GENERATORS:
+            box = instance.dbbox()
+            rows.setdefault(round(box.bottom, 3), []).append((name, box))
+    if not rows:
+        raise PictureError(f"{gds}: no row cell placed in {tops[0].name}")
+
+    # Start the window at each cell, and keep the one with the most kinds, the lowest and leftmost of equals
+    best = None
+    for bottom, placed in rows.items():
+        for _, start in placed:
+            inside = {name for name, box in placed if box.left >= start.left and box.right <= start.left + ROW_LENGTH}
+            key = (-len(inside), bottom, start.left)
+            if best is None or key < best[0]:
+                best = (key, start.left, bottom, max(box.top for _, box in placed))
+    _, left, bottom, top = best
+    return db.DBox(left, bottom, left + ROW_LENGTH, top)
 
 
 def png(pixels, comment):
@@ -159,8 +198,8 @@ def relative(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Draw each row cell, and the routed block if given, as a PNG picture.")
-    parser.add_argument("--block", type=Path, help="routed block GDS to draw as block.png, for example build/block/6_final.gds")
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Draw each row cell, and the routed block and one of its rows if given, as PNG pictures.")
+    parser.add_argument("--block", type=Path, help="routed block GDS to draw as block.png and block_row.png, for example build/block/6_final.gds")
     parser.add_argument("--to", type=Path, default=FOLDER, help="folder for the pictures (default doc/images)")
     arguments = parser.parse_args(argv)
 
@@ -184,6 +223,11 @@ def main(argv=None):
     else:
         pixels = render(arguments.block, BLOCK_LAYERS, properties, width=BLOCK_WIDTH)
         write(pixels, arguments.to / "block.png", relative(arguments.block), properties)
+
+        # Draw one row up close
+        window = row_window(arguments.block)
+        pixels = render(arguments.block, BLOCK_LAYERS, properties, width=ROW_WIDTH, window=window)
+        write(pixels, arguments.to / "block_row.png", relative(arguments.block), properties)
     return 0
 
 

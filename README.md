@@ -2,7 +2,7 @@
 
 uplatile is a 12-track standard-cell library for the SKY130 process (sky130A) and, in later steps, a generator of clock-delayed PLA macros tiled from its own leaf cells. It is made for an always-on controller that sleeps most of its life, so sleep leakage is the figure that the library is judged by. The project's own Python code draws every layout with gdsfactory, and the machine's `signoff` command proves it.
 
-This step holds the ten row cells with their timing and power views, and a block that places and routes them.
+This step holds the ten row cells with their timing and power views, and a routed block that uses them all beside the same block built from the kit's cells.
 
 | Cell | Function | Sites | Size (um) | Devices |
 |---|---|---|---|---|
@@ -25,7 +25,8 @@ The row template, `templates/uplatile12t.toml`, fixes the site (0.46 um by 4.08 
 |---|---|
 | `doc/library.md` | the user guide |
 | `doc/datasheets/` | one page per cell: layout, function, pins, area, delay, slew and leakage beside the kit |
-| `doc/images/` | KLayout pictures of each cell and of the routed block, drawn by `python -m uplatile.pictures` |
+| `doc/images/` | KLayout pictures of each cell, of the routed block and of one of its rows, drawn by `python -m uplatile.pictures` |
+| `doc/block.md` | the routed block: its design, ports, area, slack and leakage beside the same block in sky130_fd_sc_hd |
 | `doc/leakage.md` | the leakage of every cell in each input state beside the kit's cells, at tt and ss |
 | `doc/effort.md` | the fitted delay line tau = tau_int + R_eff C of `uplatile__inv_2` at tt and ss |
 | `doc/sizing.md` | the sizing study of the logic cells: off current split into channel and GIDL, FO4 delay of each pair, and the pick |
@@ -51,16 +52,18 @@ The Python environment in `.venv` is pinned in `requirements.txt`, made from `re
 
 | Command | What it does |
 |---|---|
-| `make` | makes `.venv` if it is missing, draws every cell into `build/gds/`, writes the LEF and CDL views into `build/views/`, extracts every cell with `signoff extract`, characterises them into the Liberty files and timed Verilog models in `build/views/`, and places and routes the block into `build/block/` |
+| `make` | makes `.venv` if it is missing, draws every cell into `build/gds/`, writes the LEF and CDL views into `build/views/`, extracts every cell with `signoff extract`, characterises them into the Liberty files and timed Verilog models in `build/views/`, places and routes the block into `build/block/` and the kit's block into `build/block_kit/`, and checks that the block holds every row cell |
 | `make check` | builds as `make` does, runs the tests, then runs `signoff run signoff/uplatile.toml` whole and prints the open items |
 
-`make check` fails when the sign-off verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make block` places and routes the block alone, after it builds the library.
+`make check` fails when the sign-off verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make block` places and routes the two blocks alone, after it builds the library. `make docs` renews the generated pages, `doc/block.md` among them.
 
 While you work on one cell, `make gds CELL=uplatile__inv_2` redraws that cell's GDS alone. When you change a layout or a schematic, run `make views` to renew the committed views in `views/`. The sign-off check `rebuilt` compares them with those in `build/views/`. Then run `make docs` to renew `doc/sizing.md`, `doc/leakage.md`, `doc/effort.md`, the pictures in `doc/images/` and the datasheets, each of which names the commit it was made on.
 
 ## The block
 
-The block shows that the cells place, route and pass sign-off in a real flow. `flow/wrapper/wrapper.v` holds four inverters, four chains of three inverters and a buffer, four masks of nand2b_1, an antenna diode on each request input and a constant output, and uses every row cell. The chains, masks and diodes are instantiated by name. Synthesis would fold a chain of inversions into one, and the flow's antenna repair finds no violation on wires this short and so adds no diode. Yosys synthesises it with `flow/wrapper/synth.tcl`, which maps the remaining inverters with `flow/platform/cells_map.v` and hands the netlist to the flow through `SYNTH_NETLIST_FILES`, and OpenROAD-flow-scripts places and routes it on the project's platform in `flow/platform/`. The signoff check `routed` reads `build/block/6_final.odb` and `6_final.gds`.
+The block shows that the cells place, route and pass sign-off in a real flow. `flow/wrapper/wrapper.v` is a wake-request combiner, the logic that a sensor controller holds beside the PLA macro. It takes sixteen sensor requests, each with a polarity and a mask bit, gates them with an enable, asserts wake when any is pending, and gives the index of the lowest pending request and four constant settings. Yosys synthesises it with `flow/wrapper/synth.tcl`, which maps the logic with `abc -liberty` to the library's tt Liberty and the constants to conb_1, and OpenROAD-flow-scripts places and routes it on the project's platform in `flow/platform/`. An antenna diode on each request input and two spare nand2b_1 gates are instantiated by name, since neither abc nor the flow would place them. The signoff check `routed` reads `build/block/6_final.odb` and `6_final.gds`, and `python -m uplatile.block count build/block/6_final.def` lists each row cell's instances and fails when any is missing.
+
+`flow/block.sh` builds the same design from sky130_fd_sc_hd at the same time, with the same synthesis script and settings (`flow/wrapper/common.mk`) on the flow's sky130hd platform. `doc/block.md` sets the two side by side in area, utilisation, slack at tt and ss, and leakage.
 
 ![The routed block](doc/images/block.png)
 
@@ -74,7 +77,7 @@ The block shows that the cells place, route and pass sign-off in a real flow. `f
 | ties, fill | `uplatile__conb_1`, then `uplatile__decap_8`, `uplatile__decap_4`, `uplatile__fill_2` and `uplatile__fill_1` |
 | antenna repair | the flow's own, which finds `uplatile__antdiode_2` by its LEF class `CORE ANTENNACELL`, with its reports `grt_antennas.log` and `drt_antennas.log` beside the block's other reports in `build/block/reports/` |
 
-The flow's own repairs insert `uplatile__buf_4` where they buffer a port or a long net, and its clock tree step finds no clock with a source pin, since the block holds no register.
+The flow buffers every port with `uplatile__buf_4`, and its clock tree step finds no clock with a source pin, since the block holds no register.
 
 The detailed router runs with the fixed seed `OR_SEED = 1`. `flow/block.sh` skips the flow when a digest of its inputs is unchanged, so `make check` after `make` places and routes once.
 
@@ -82,12 +85,12 @@ The detailed router runs with the fixed seed `OR_SEED = 1`. `flow/block.sh` skip
 
 | Folder | Holds |
 |---|---|
-| `uplatile/` | the Python package: template loader, layer map, cell generators, view writers, characteriser, leakage bench, effort fit, datasheets |
+| `uplatile/` | the Python package: template loader, layer map, cell generators, view writers, characteriser, leakage bench, effort fit, datasheets, pictures and the block report |
 | `templates/` | the row template |
 | `cells/` | the schematics, written apart from the layouts |
 | `views/` | the committed LEF, CDL, Verilog and Liberty views, each with a header that names its generator |
 | `benches/` | ngspice decks |
-| `flow/` | the OpenROAD-flow-scripts platform and the block |
+| `flow/` | the OpenROAD-flow-scripts platform, the block and its report script |
 | `signoff/` | the sign-off configuration, the locked specification and the open items |
 | `tests/` | pytest tests, test cases and planted faults |
 | `doc/` | the user guide and the table of design review findings |
