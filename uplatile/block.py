@@ -12,7 +12,7 @@ from pathlib import Path
 
 from uplatile import cells, leakage
 from uplatile.characterise import corners as corner_list
-from uplatile.revision import header, revision
+from uplatile.revision import header, relative, revision
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "python -m uplatile.block page"
@@ -253,12 +253,6 @@ def summary(library, block):
     seconds = block / "flow_seconds"
     result["flow_seconds"] = int(number(seconds.read_text().strip(), str(seconds))) if seconds.is_file() else None
     return result
-
-
-def relative(path):
-    """A path relative to the project where it lies inside it."""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 # Page

@@ -11,6 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 from uplatile import cells
+from uplatile.revision import relative
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "python -m uplatile.pictures"
@@ -189,12 +190,6 @@ def write(pixels, target, source, properties):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_bytes(data)
     print(f"wrote {relative(target)}, {pixels.width()} by {pixels.height()} px, {len(data)} bytes")
-
-
-def relative(path):
-    """A path relative to the project where it lies inside it."""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def main(argv=None):
