@@ -298,8 +298,8 @@ def results_table(results):
     ours, kit = results["uplatile"], results["kit"]
     rows = [("Die area (um^2)", ours["die_area_um2"], kit["die_area_um2"], "{:.1f}"),
             ("Core area (um^2)", ours["core_area_um2"], kit["core_area_um2"], "{:.1f}"),
-            ("Cell area without fillers (um^2)", ours["cell_area_um2"], kit["cell_area_um2"], "{:.1f}"),
-            ("Instances without fillers", ours["instances"], kit["instances"], "{}"),
+            ("Cell area without fill and decap cells (um^2)", ours["cell_area_um2"], kit["cell_area_um2"], "{:.1f}"),
+            ("Instances without fill and decap cells", ours["instances"], kit["instances"], "{}"),
             ("Utilisation (%)", 100 * ours["utilisation"], 100 * kit["utilisation"], "{:.1f}")]
     for name in CORNERS:
         rows += [(f"Worst setup slack at {name} (ns)", ours["corners"][name]["setup_slack_ns"],
