@@ -256,3 +256,17 @@ def test_leakage_share_names_the_largest(order):
     # Swap the counts, so that inv_2 carries more
     result["masters"]["uplatile__inv_2"]["count"], result["masters"]["uplatile__nand2b_1"]["count"] = 10, 1
     assert "the 10 instances of `uplatile__inv_2`" in block.leakage_shares(result, "the case")
+
+
+def test_flow_settings_are_read():
+    print("reading the shared settings of flow/wrapper/common.mk")
+    settings = block.flow_settings()
+    assert set(settings) == set(block.SHARED)
+
+
+def test_flow_settings_without_a_setting_fail(tmp_path):
+    print("reading a common.mk without PLACE_DENSITY")
+    case = tmp_path / "common.mk"
+    case.write_text("\n".join(line for line in block.SETTINGS.read_text().splitlines() if "PLACE_DENSITY" not in line))
+    with pytest.raises(block.BlockError, match="no PLACE_DENSITY"):
+        block.flow_settings(case)

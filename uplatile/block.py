@@ -18,6 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "python -m uplatile.block page"
 PAGE = ROOT / "doc" / "block.md"
 REPORT_TCL = ROOT / "flow" / "wrapper" / "report.tcl"
+SETTINGS = ROOT / "flow" / "wrapper" / "common.mk"
+
+# Settings of common.mk that the page states
+SHARED = ("CORE_UTILIZATION", "CORE_ASPECT_RATIO", "CORE_MARGIN", "PLACE_DENSITY", "OR_SEED")
 
 # Blocks compared, by folder under build/
 BLOCKS = {"uplatile": ROOT / "build" / "block", "kit": ROOT / "build" / "block_kit"}
@@ -284,6 +288,20 @@ PORTS = (
 )
 
 
+def flow_settings(path=SETTINGS):
+    """The floorplan, placement and router settings that both blocks share, from common.mk."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BlockError(f"{path}: {error.strerror}") from None
+    found = dict(re.findall(r"^export\s+(\w+)\s*=\s*(\S+)\s*$", text, re.M))
+    missing = [name for name in SHARED if name not in found]
+    if missing:
+        raise BlockError(f"{path}: no {', '.join(missing)}")
+    return {name: found[name] for name in SHARED}
+
+
 def ratio(ours, kit):
     """Ours over the kit's, as text."""
     return "none" if kit == 0 else f"{ours / kit:.3g}"
@@ -357,6 +375,7 @@ def page(results, commit, dirty):
     """The text of doc/block.md."""
     ours, kit = results["uplatile"], results["kit"]
     kit_name = "the kit's block"
+    settings = flow_settings()
     tt, ss = (corner_list.corner(name) for name in CORNERS)
     seconds = [result["flow_seconds"] for result in (ours, kit)]
     timing = ("In the run that made this page, OpenROAD-flow-scripts took "
@@ -382,13 +401,15 @@ def page(results, commit, dirty):
         "", "## How the blocks are built", "",
         "`flow/block.sh` builds both blocks at once. Yosys synthesises `flow/wrapper/wrapper.v` with "
         "`flow/wrapper/synth.tcl`, which maps the logic with `abc -liberty` to the tt Liberty of the library, "
-        "with the inputs driven by inv_2, the outputs loaded with 5 fF and a delay target of 10 ns. "
+        "with the inputs driven by the library's inv_2 and the outputs loaded as the block's constraints load them. "
         "hilomap then gives every constant a conb_1. "
         "OpenROAD-flow-scripts places and routes the netlist, on the project's platform `flow/platform` for the block "
         "and on the flow's sky130hd platform for the kit's block. "
-        "Both take their settings from `flow/wrapper/common.mk`: a square core sized for 25% utilisation by the "
-        "synthesised netlist, 4 um from the core to the die edge, a placement density of 0.70 and the detailed "
-        "router's seed 1. The flow then buffers every port, which raises the utilisation to the figures below.", "",
+        f"Both take their settings from `flow/wrapper/common.mk`, which gives a core of aspect ratio "
+        f"{settings['CORE_ASPECT_RATIO']} sized for {settings['CORE_UTILIZATION']}% utilisation by the synthesised "
+        f"netlist, {settings['CORE_MARGIN']} um from the core to the die edge, a placement density of "
+        f"{settings['PLACE_DENSITY']} and the detailed router's seed {settings['OR_SEED']}. "
+        "The flow then buffers every port, which raises the utilisation to the figures below.", "",
         "The uplatile platform places `uplatile__tap_1` as tap and as end cap, at the tap distance that the row "
         "template derives from the latch-up rule, and fills the rows with decap_8, decap_4, fill_2 and fill_1. "
         "The flow's antenna repair would insert antdiode_2, but on both blocks it found no violation. "
