@@ -12,6 +12,7 @@ from pathlib import Path
 
 from uplatile import cells, leakage
 from uplatile.characterise import corners as corner_list
+from uplatile.characterise import reader
 from uplatile.revision import header, relative, revision
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,10 +93,10 @@ def read_def(path):
     statements = [statement.strip() for statement in section[2].split(";")]
     if statements and statements[-1] == "":
         statements.pop()
-    for number, statement in enumerate(statements, 1):
+    for index, statement in enumerate(statements, 1):
         match = STATEMENT.fullmatch(statement)
         if match is None:
-            raise BlockError(f"{path}: component {number} can't be read: '{statement[:80]}'")
+            raise BlockError(f"{path}: component {index} can't be read: '{statement[:80]}'")
         placement.components.append((match[1], match[2]))
     if len(placement.components) != int(section[1]):
         raise BlockError(f"{path}: COMPONENTS gives {section[1]}, the section holds {len(placement.components)}")
@@ -127,14 +128,11 @@ def check_counts(path):
 # OpenROAD report
 
 def number(text, where):
-    """A finite number from its text."""
+    """A finite number from its text, read as the Liberty reader reads one."""
     try:
-        value = float(text)
-    except ValueError:
-        raise BlockError(f"{where}: '{text}' is not a number") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise BlockError(f"{where}: '{text}' is not a finite number")
-    return value
+        return reader.finite(text, where)
+    except reader.LibertyError as error:
+        raise BlockError(str(error)) from None
 
 
 def parse_report(text, where):
