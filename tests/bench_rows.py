@@ -1,9 +1,10 @@
 """Specification rows of the benches"""
 
-import math
 import subprocess
 import tomllib
 from pathlib import Path
+
+from uplatile.printed import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/uplatile.toml"
@@ -36,31 +37,6 @@ def just_past(row, value):
     else:
         moved["max"] = value * (1 - PAST)
     return moved
-
-
-def read_figures(output, bench, corner, required):
-    """The bench's figures at one corner from what signoff sim printed, refusing a missing or garbled one."""
-    heading = f"{bench} {corner}:"
-    lines = [line for line in output.splitlines() if line.startswith(heading)]
-    if len(lines) != 1:
-        raise ValueError(f"{len(lines)} lines start with '{heading}', not one")
-
-    # Split the pairs after the heading
-    figures = {}
-    for pair in lines[0][len(heading):].split(","):
-        name, equals, value = (part.strip() for part in pair.partition("="))
-        if not equals or not name.isidentifier():
-            raise ValueError(f"'{pair.strip()}' is not name=number")
-        number = float(value)
-        if not math.isfinite(number):
-            raise ValueError(f"{name} is {value}, not a finite number")
-        figures[name] = number
-
-    # Require every figure that the checks judge
-    missing = [name for name in required if name not in figures]
-    if missing:
-        raise ValueError(f"no figure {', '.join(missing)} at corner {corner}")
-    return figures
 
 
 def spec_rows(bench, names, path=ROOT / CONFIG):
