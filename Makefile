@@ -5,11 +5,12 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELL ?=
 SIGNOFF ?= signoff
+PLA_CASE ?= tests/cases/wake_4x6x3.pla
 
-.PHONY: all library extract gds views docs block check venv requirements clean
+.PHONY: all library extract gds views docs block pla pla-study check venv requirements clean
 
-# Library and block: layouts, extracted netlists, views with Liberty, and the routed block under build/
-all: library block
+# Library, macro and block: layouts, extracted netlists, views with Liberty, the macro's netlist and the routed block under build/
+all: library pla block
 
 library: $(PYTHON)
 	$(PYTHON) -m uplatile.build views
@@ -39,12 +40,20 @@ views: $(PYTHON)
 	$(MAKE) extract
 	$(PYTHON) -m uplatile.characterise --to views
 
+# PLA macro of the first case: its netlist from the personality and the tile schematics, sized by logical effort
+pla: $(PYTHON)
+	$(PYTHON) -m uplatile.pla netlist $(PLA_CASE)
+
+# Proof of the macro on its schematic at every corner, with the delay chain's stage count, into doc/pla_schematic.md
+pla-study: $(PYTHON)
+	$(PYTHON) -m uplatile.pla study $(PLA_CASE)
+
 # Blocks: the wrapper placed and routed with OpenROAD-flow-scripts on the project's platform and on the kit's
 block: library
 	PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) sh flow/block.sh
 
-# Renew the generated pages: the sizing study, leakage beside the kit, the logical-effort fit, the pictures, the datasheets and the block
-docs: library block
+# Renew the generated pages: the sizing study, leakage beside the kit, the logical-effort fit, the pictures, the datasheets, the block and the macro on its schematic
+docs: library block pla-study
 	$(PYTHON) -m uplatile.sizing
 	$(PYTHON) -m uplatile.leakage
 	$(PYTHON) -m uplatile.effort

@@ -12,14 +12,15 @@ reason why no change is needed. The test column names the check or bench
 that covers the fix. Where that column says *Planned*, the tests named after
 that word do not exist yet and come with the step named in the status column.
 
-The status is given as of the first block of the build. By then the five
-central row cells ``uplatile__tap_1``, ``uplatile__fill_1``,
-``uplatile__decap_4``, ``uplatile__conb_1`` and ``uplatile__inv_2`` are drawn
-and proven by the drc, abutment, lvs, pex, lef and original checks of
-``signoff``, characterised at tt and ss, which the logic, liberty, arcs and
-rebuilt checks prove, and placed and routed in a block that the routed check
-proves. The PLA tiles and the macro are not built yet. Each open row names the row of ``signoff/pending`` that keeps it
-listed in every sign-off run until the work is done.
+The status is given as of the PLA front end. By then the ten row cells are
+drawn, characterised at tt and ss, placed and routed in a block, and proven
+by every check of ``signoff`` that applies to them. The PLA macro exists as
+a netlist of tile schematics, written from its personality and proven on the
+schematic at tt and ss by the vectors and race benches through
+``signoff sim --schematic`` (``doc/pla_schematic.md``). No tile is drawn yet,
+so nothing of the macro is extracted, characterised or signed off. Each open
+row names the row of ``signoff/pending`` that keeps it listed in every
+sign-off run until the work is done.
 
 The status words mean the following.
 
@@ -54,10 +55,16 @@ Findings of the first review
        of each input to the rising edge of CLK, and delay arcs from CLK to
        each output only. The setup time includes the settling of the
        literal lines.
-     - Planned. The logic and arcs checks of ``signoff`` on the macro, and
-       the vectors bench with each input changed at the hold time.
-     - Open. Comes with the PLA tiles and macro (``scope:tiles:*``,
-       ``uplatile:spec:*``).
+     - ``benches/pla.py vectors`` changes each input 100 ps after CLK
+       rises, and ``tests/test_pla_bench.py`` runs it over all 16 vectors
+       at tt on the written netlist. Planned, the logic and arcs checks of
+       ``signoff`` on the macro.
+     - Latch in the schematic. The input driver tile
+       (``cells/uplatile_pla__input_driver.spice``) holds a latch
+       transparent while CLK is low, and the vectors bench gives 0
+       mismatches at tt and ss on the schematic (``make pla-study``). The
+       Liberty latch groups, setup and hold are open (``scope:tiles:*``,
+       ``scope:macro:uplatile_pla_wake_4x6x3``).
    * - DR-2
      - The layer map had no ``areaid.diode`` (81/23), so the antenna diode
        would extract as plain diffusion and fail LVS. It also had no VIA2
@@ -93,10 +100,13 @@ Findings of the first review
      - serious
      - Each chain stage is a NAND with CLK followed by an inverter, so the
        chain resets within one stage of CLK falling.
-     - Planned. The period bench at the minimum pulse widths, and the race
-       bench.
-     - Open. Comes with the PLA tiles and macro (``scope:tiles:*``,
-       ``uplatile:spec:*``).
+     - ``benches/pla.py race``, whose falling margin is the time from
+       clk_or falling to the first product buffer rising again. Planned,
+       the period bench at the minimum pulse widths.
+     - Chain in the schematic. ``cells/uplatile_pla__delay_stage.spice``
+       is a NAND with CLK and an inverter, and the falling margin is
+       positive at tt and ss on the schematic (``make pla-study``). The
+       period bench is open (``scope:study:min_period``).
    * - DR-5
      - The reported period of 1.1 (t_p + t_e) fails with a 50% duty cycle
        clock whenever t_e exceeds 1.22 t_p, and no bench ran the macro at
@@ -139,9 +149,15 @@ Findings of the first review
      - The locked row ``rise_margin_share`` asks for a rising margin of at
        least 10% of t_e at each corner. The chain has the fewest stages
        that meet it, so one stage less fails by construction.
-     - Planned. The race bench, and the ``short_delay_chain`` fault.
-     - Row locked. The chain, the bench and the fault are open and come
-       with the PLA tiles and macro (``uplatile:spec:*``,
+     - ``benches/pla.py race`` prints ``rise_margin_pct``, and
+       ``python -m uplatile.pla study`` (``make pla-study``) runs it at
+       every stage count from 0 to 4 and takes the least that meets the
+       locked rows. ``tests/test_pla_study.py`` tests that choice. Planned,
+       the ``short_delay_chain`` fault.
+     - Row locked. On the schematic the chain has the fewest stages that
+       meet the share at tt and ss, and one stage fewer misses it at both
+       (``doc/pla_schematic.md``). The count is settled on the extracted
+       macro, and the fault comes then (DR-19,
        ``scope:fault:short_delay_chain``).
    * - DR-8
      - The time budget added up to exactly 60 minutes on 8 cores and to
@@ -185,8 +201,13 @@ Findings of the first review
        4.2 of the thesis Structured Logic Arrays as an Alternative to
        Standard Cell ASIC, and no stage is smaller than the smallest tile
        inverter.
-     - Planned. Logical effort tests against a hand calculation.
-     - Open. Comes with the PLA tiles and macro
+     - ``tests/test_pla_effort.py`` checks ``uplatile.pla.effort.size_path``
+       against hand calculations of the basic and the modified method, just
+       either side of a stage effort of 2, and the floor at the smallest
+       tile inverter.
+     - Done on the schematic. In a path of two stages the stage ahead of
+       the last is the fixed first stage, so the basic sizes stand there.
+       The refit on the extracted tile is open
        (``scope:study:logical_effort``).
    * - DR-12
      - Beside a macro, OpenROAD leaves a row segment shorter than the tap
@@ -461,3 +482,98 @@ sleep bench of the macro, which is not built yet.
        only.
      - Planned. The sleep bench's vector count.
      - Open (``scope:study:sleep_phase``).
+
+Findings of the review of the PLA plan
+--------------------------------------
+
+Before its tiles were drawn, the plan gained a design order that proves the
+macro on its schematic first, tiles with logic signed off on their own, the
+macro's outline and pins, a comparison with the same personality built from
+``sky130_fd_sc_hd``, block leakage by one bench on both sides, and a faster
+characteriser. One reviewer read the requirements, the changed plan and the
+manual of ``signoff``, and reported DR-18 to DR-22. DR-23 comes from the
+manual's pulse width rule, which the reviewer left open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - DR-18
+     - The schematic proof needs driver sizes, but the effort fit and the
+       line loads were defined on the extracted inverter tile and the drawn
+       tile sizes, which do not exist at that step.
+     - serious
+     - For the schematic step, fit on the inverter tile's schematic and
+       estimate the line loads from the planned pitches. Refit and resize
+       after extraction.
+     - ``python -m uplatile.pla study`` (``make pla-study``) fits tau_int
+       and R_eff on ``uplatile_pla__output_inverter_1`` at five loads per
+       corner and gives the line loads of equations 3.5 to 3.9 in
+       ``doc/pla_schematic.md``. ``tests/test_pla_effort.py`` checks the
+       loads by hand.
+     - Schematic step done. The refit on the extracted tile is open
+       (``scope:study:logical_effort``).
+   * - DR-19
+     - A chain count set on the schematic with a wiring allowance can be
+       one stage long on the extracted macro, so the copy with one stage cut
+       still meets the share and the ``short_delay_chain`` fault is not
+       caught.
+     - serious
+     - The count is the least that meets the share on the extracted macro
+       at tt and ss, set after resizing, and the count minus one must miss
+       it.
+     - Planned. The race bench on the extracted macro and the fault. The
+       schematic sweep in ``doc/pla_schematic.md`` gives the starting count
+       and, with the planned wiring as capacitors, how much the wiring may
+       take.
+     - Open (``uplatile:spec:*``, ``scope:fault:short_delay_chain``).
+   * - DR-20
+     - Under a planted layout fault ``signoff`` probes only nets labelled
+       in the top cell, so the race bench could not read clk_or and
+       prod_buf on the shortened copy and the fault would count as a crash.
+     - serious
+     - The assembler labels every net that a bench probes in the macro's
+       top cell.
+     - Planned. The ``short_delay_chain`` fault must fail by the margin
+       share. The benches probe only top-level nets of the macro
+       (``clk_or``, ``prod_buf<p>``), which the netlist writer names.
+     - Open (``scope:macro:uplatile_pla_wake_4x6x3``).
+   * - DR-21
+     - The ten row cells alone took about 21 core-minutes of
+       characterisation against a budget of about 20 for every cell and the
+       macro. Spreading points over workers shortens the wall time only on
+       idle cores.
+     - serious
+     - Per-point transients must cut core time, measured on 2 cores. Tile
+       tables span only the macro's own slews and loads.
+     - Planned. The characterisation times printed by the build.
+     - Open (``scope:tiles:*``).
+   * - DR-22
+     - ``signoff extract`` takes only cells of the configuration or of the
+       kit, so the synthesised kit version of the personality has no
+       extracted netlist, and without its wiring its delay is not like the
+       macro's.
+     - serious
+     - Simulate the kit version as its kit cells, each as extracted, with
+       each net's capacitance from the SPEF of the same netlist routed on
+       the kit's platform, and check its sleep state on the latch outputs
+       and OUT.
+     - Planned. The comparison table in ``doc/pla.md``.
+     - Open (``scope:study:sleep_phase``).
+   * - DR-23
+     - The arcs check of ``signoff`` requires the macro to be disturbed 30%
+       short of each stated pulse width. The thesis's widths, with 10%
+       added to a figure measured at a generous threshold, could leave it
+       working at 70% and fail the check.
+     - serious
+     - The Liberty widths are the shortest at which all 16 vectors come out
+       right, found by search. The thesis's widths are reported beside them
+       and must be at least as long.
+     - Planned. The arcs check on the macro and the period bench.
+     - Open (``scope:study:min_period``).

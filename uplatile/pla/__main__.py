@@ -1,0 +1,66 @@
+"""PLA macro commands"""
+
+import argparse
+import sys
+
+from uplatile import pla
+from uplatile.characterise import corners
+from uplatile.characterise.spice import CharacterisationError
+from uplatile.pla import effort, netlist, study, tiles
+from uplatile.pla.personality import PersonalityError
+from uplatile.revision import revision
+
+
+def sizes_of(personality, folder):
+    """The macro's sizes by logical effort, from the tile capacitances at the typical corner."""
+    typical = corners.load()[0]
+    print(f"measuring tile capacitances at {typical.name}", flush=True)
+    caps = effort.measure_capacitances(typical, folder / "effort" / "capacitance")
+    found = effort.size(personality, caps, effort.wire_capacitance())
+    sizes = found["sizes"]
+    print(f"clock driver {sizes.clock_fingers} fingers (stage effort {found['clock']['stage_effort']:.2f}), "
+          f"output inverter {sizes.output_fingers} fingers (stage effort {found['output']['stage_effort']:.2f}), "
+          f"{sizes.stages} chain stages", flush=True)
+    return sizes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uplatile.pla", description="Build and prove a clock-delayed PLA macro.")
+    parser.add_argument("what", choices=["tiles", "netlist", "study"],
+                        help="tiles: every tile's schematic, sized for the case; netlist: the macro's CDL; "
+                             "study: the proof on the schematic, which writes doc/pla_schematic.md")
+    parser.add_argument("case", help="personality file, as tests/cases/wake_4x6x3.pla")
+    parser.add_argument("--to", default=None, help="folder (default cells for tiles, build/pla for netlist)")
+    args = parser.parse_args(argv)
+
+    try:
+        personality = pla.read(args.case)
+        netlist.check(personality)
+        if args.what == "study":
+            record = study.run(personality)
+            commit, dirty = revision()
+            study.PAGE.write_text(study.page(record, commit, dirty))
+            print(f"wrote {study.PAGE.relative_to(study.ROOT)} on commit {commit}{' with uncommitted changes' if dirty else ''}")
+            if record["chosen_stages"] != record["committed_stages"]:
+                print(f"uplatile.pla: the study chose {record['chosen_stages']} chain stages, but "
+                      f"netlist.DELAY_STAGES is {record['committed_stages']}", file=sys.stderr)
+                return 1
+            return 0
+        # Size in the netlist's folder, or in build/pla for the tiles, so that runs side by side keep apart
+        folder = study.ROOT / (args.to or ("cells" if args.what == "tiles" else "build/pla"))
+        sizes = sizes_of(personality, study.FOLDER if args.what == "tiles" else folder)
+        if args.what == "tiles":
+            names = [tiles.name(tile) for tile in tiles.FIXED]
+            names += [tiles.name("clock_driver", sizes.clock_fingers), tiles.name("output_inverter", sizes.output_fingers)]
+            tiles.write(names, folder)
+        else:
+            netlist.write(personality, sizes, folder)
+    except (PersonalityError, netlist.NetlistError, effort.EffortError, tiles.TileError, study.StudyError,
+            CharacterisationError, corners.CornerError) as error:
+        print(f"uplatile.pla: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
