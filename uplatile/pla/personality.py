@@ -90,7 +90,7 @@ def read(path):
     - A line starting with `#` is a comment. A `#` anywhere else is text of the line.
     - Fields are separated by spaces and tabs. A cube row has exactly an input part and an output part.
     - The file ends with `.e` or `.end`, and only blank lines may follow it, so that a cut file is refused.
-    - Names in `.ilb` and `.ob` are distinct across both lists, since they become the macro's ports.
+    - Names in `.ilb` and `.ob` are distinct across both lists, so that each names one port of the macro.
     - Lines end in LF or CR LF, and only printable ASCII and tabs are accepted.
     - A cube may repeat another, drive no output, or have no literal. Each is a valid if wasteful product.
     """
