@@ -1,8 +1,8 @@
 # uplatile
 
-uplatile is a 12-track standard-cell library for the SKY130 process (sky130A) and, in later steps, a generator of clock-delayed PLA macros tiled from its own leaf cells. It is made for an always-on controller that sleeps most of its life, so sleep leakage is the figure that the library is judged by. The project's own Python code draws every layout with gdsfactory, and the machine's `signoff` command proves it.
+uplatile is a 12-track standard-cell library for the SKY130 process (sky130A) and a generator of clock-delayed PLA macros tiled from its own leaf cells. It is made for an always-on controller that sleeps most of its life, so sleep leakage is the figure that the library is judged by. The project's own Python code draws every layout with gdsfactory, and the machine's `signoff` command proves it.
 
-This step holds the ten row cells with their timing and power views, and a routed block that uses them all beside the same block built from the kit's cells.
+This step holds the ten row cells with their timing and power views, a routed block that uses them all beside the same block built from the kit's cells, and the first PLA macro as a netlist of tile schematics, proven on its schematic at tt and ss. The macro's tiles are not drawn yet, so it has no layout and is not signed off. `doc/pla.md` describes it.
 
 | Cell | Function | Sites | Size (um) | Devices |
 |---|---|---|---|---|
@@ -30,6 +30,8 @@ The row template, `templates/uplatile12t.toml`, fixes the site (0.46 um by 4.08 
 | `doc/leakage.md` | the leakage of every cell in each input state beside the kit's cells, at tt and ss |
 | `doc/effort.md` | the fitted delay line tau = tau_int + R_eff C of `uplatile__inv_2` at tt and ss |
 | `doc/sizing.md` | the sizing study of the logic cells: off current split into channel and GIDL, FO4 delay of each pair, and the pick |
+| `doc/pla.md` | the user guide of the PLA macro: circuit, ports, tiles, personality format, benches and its figures on the schematic |
+| `doc/pla_schematic.md` | the first macro on its schematic: capacitances, line loads, sizes by logical effort and the delay chain swept at tt and ss |
 | `doc/design_review.rst` | the design review findings and the cases that cover them |
 
 ## Requirements
@@ -52,10 +54,10 @@ The Python environment in `.venv` is pinned in `requirements.txt`, made from `re
 
 | Command | What it does |
 |---|---|
-| `make` | makes `.venv` if it is missing, draws every cell into `build/gds/`, writes the LEF and CDL views into `build/views/`, extracts every cell with `signoff extract`, characterises them into the Liberty files and timed Verilog models in `build/views/`, places and routes the block into `build/block/` and the kit's block into `build/block_kit/`, and checks that the block holds every row cell |
+| `make` | makes `.venv` if it is missing, draws every cell into `build/gds/`, writes the LEF and CDL views into `build/views/`, extracts every cell with `signoff extract`, characterises them into the Liberty files and timed Verilog models in `build/views/`, writes the first PLA macro's netlist into `build/pla/`, places and routes the block into `build/block/` and the kit's block into `build/block_kit/`, and checks that the block holds every row cell |
 | `make check` | builds as `make` does, runs the tests, then runs `signoff run signoff/uplatile.toml` whole and prints the open items |
 
-`make check` fails when the sign-off verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make block` places and routes the two blocks alone, after it builds the library. `make docs` renews the generated pages, `doc/block.md` among them.
+`make check` fails when the sign-off verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make block` places and routes the two blocks alone, after it builds the library. `make pla` writes the macro's netlist alone, and `make pla-study` proves it on its schematic through `signoff sim --schematic` and writes `doc/pla_schematic.md`. `make docs` renews the generated pages, `doc/block.md` and `doc/pla_schematic.md` among them.
 
 While you work on one cell, `make gds CELL=uplatile__inv_2` redraws that cell's GDS alone. When you change a layout or a schematic, run `make views` to renew the committed views in `views/`. The sign-off check `rebuilt` compares them with those in `build/views/`. Then run `make docs` to renew `doc/sizing.md`, `doc/leakage.md`, `doc/effort.md`, the pictures in `doc/images/` and the datasheets, each of which names the commit it was made on.
 
@@ -85,14 +87,14 @@ The detailed router runs with the fixed seed `OR_SEED = 1`. `flow/block.sh` skip
 
 | Folder | Holds |
 |---|---|
-| `uplatile/` | the Python package: template loader, layer map, cell generators, view writers, characteriser, leakage bench, effort fit, datasheets, pictures and the block report |
+| `uplatile/` | the Python package: template loader, layer map, cell generators, view writers, characteriser, leakage bench, effort fit, datasheets, pictures, the block report, and in `uplatile/pla/` the personality reader, evaluator, tile schematics, netlist writer, logical-effort sizing and schematic study of the PLA macro |
 | `templates/` | the row template |
-| `cells/` | the schematics, written apart from the layouts |
+| `cells/` | the schematics of the row cells and the PLA tiles, written apart from the layouts |
 | `views/` | the committed LEF, CDL, Verilog and Liberty views, each with a header that names its generator |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, the bench beside the kit's cells, and the PLA macro's vectors and race benches |
 | `flow/` | the OpenROAD-flow-scripts platform, the block and its report script |
 | `signoff/` | the sign-off configuration, the locked specification and the open items |
-| `tests/` | pytest tests, test cases and planted faults |
+| `tests/` | pytest tests, test cases (the PLA personality `wake_4x6x3.pla` among them), the Berkeley PLA fixtures with their source, and planted faults |
 | `doc/` | the user guide and the table of design review findings |
 | `build/` | GDS, extracted netlists and runs, never committed |
 
