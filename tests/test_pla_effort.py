@@ -199,6 +199,25 @@ def test_line_loads_by_hand():
     assert len(loads["and"]) == len(loads["intr"]) == 6 and len(loads["or"]) == 3 and len(loads["literal"]) == 8
 
 
+
+# The parts of the same loads that no schematic device holds, with ROUND_CAPS and ROUND_WIRES:
+# prod2 = 2 x 4 x 1.36 x 0.1 + 3 x 0.5 = 2.588 fF, prod_buf1 = 3 x 1.36 x 0.1 = 0.408 fF,
+# sum0 = 6 x 1.84 x 0.2 + 4 x 0.5 = 4.208 fF, clk_and = 6 x 0.2 x 1.84 = 2.208 fF,
+# clk_or = 2 x 4 x 0.1 x 1.36 + 3 x 0.1 x 1.36 = 1.496 fF, lit_c3 = 6 x 1.84 x 0.2 = 2.208 fF
+HAND_WIRING = {"prod2": 2.588, "prod_buf1": 0.408, "sum0": 4.208, "clk_and": 2.208, "clk_or": 1.496, "lit_c3": 2.208}
+
+
+def test_planned_wiring_by_hand():
+    wiring = effort.wiring(pla.read(WAKE), ROUND_CAPS, ROUND_WIRES)
+    for net, by_hand in HAND_WIRING.items():
+        print(f"{net}: {wiring[net]:.4f} fF, by hand {by_hand} fF")
+        assert wiring[net] == pytest.approx(by_hand, rel=1e-12)
+
+    # Require one capacitor on every line that a bench probes or a driver charges
+    lines = {"clk_and", "clk_or"} | {f"{kind}{index}" for kind in ("lit_t", "lit_c") for index in range(4)}
+    lines |= {f"{kind}{index}" for kind in ("prod", "prod_buf") for index in range(6)} | {f"sum{index}" for index in range(3)}
+    assert set(wiring) == lines
+
 # Wire capacitance
 
 def test_wire_capacitance_of_a_good_file():
