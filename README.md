@@ -100,16 +100,16 @@ The detailed router runs with the fixed seed `OR_SEED = 1`. `flow/block.sh` skip
 
 ## Continuous integration
 
-`.ci/run` installs what the build needs, prints the time of each stage and calls `make check`. The times below come from `bash .ci/run` on a clean clone of commit b07f309, with an empty HOME, on a machine with 8 cores.
+`.ci/run` installs what the build needs, prints the time of each stage and calls `make check`. The times below come from `bash .ci/run` on a clean clone of commit affea80, with an empty HOME, on a machine with 8 cores.
 
 | Stage | Time |
 |---|---|
-| venv: Python environment from PyPI | 90 s |
-| library: every cell, its views, extraction and characterisation (380 s of it) | 398 s |
-| block: synthesis, placement and routing of the block (74 s) and of the kit's block (88 s) side by side, and the cell count | 111 s |
-| check: pytest and the whole sign-off with two planted faults | 254 s |
-| all stages | 853 s |
+| venv: Python environment from PyPI | 86 s |
+| library: every cell, its views, extraction and characterisation (207 s of it) | 222 s |
+| block: synthesis, placement and routing of the block (65 s) and of the kit's block (78 s) side by side, and the cell count | 97 s |
+| check: the PLA macro's netlist, pytest (195 s) and the whole sign-off with two planted faults | 264 s |
+| all stages | 669 s |
 
-The characteriser prints the time of each cell and corner. In that run they add up to 1622 s, of which nand2b_1 takes 716 s and buf_4 515 s, so on the 2 cores that the budget assumes characterisation takes about 14 minutes, more than its 10-minute budget. The run was not repeated on 2 cores. Held to 2 cores with `taskset -c 0,1`, the block flow took 60 s at commit 3b09a21 and the whole sign-off 49 s, both before the logic cells and the kit's block were added.
+The characteriser prints the time of each cell and corner. In that run they add up to 856 s, of which nand2b_1 takes 392 s and buf_4 271 s, so on the 2 cores that the budget assumes characterisation would take about 7 minutes, within its 10-minute budget. The same sum was 1622 s in the run at commit b07f309 with the same cells, so the figure varies from machine to machine. The run was not repeated on 2 cores. Held to 2 cores with `taskset -c 0,1`, the block flow took 60 s at commit 3b09a21 and the whole sign-off 49 s, both before the logic cells and the kit's block were added.
 
 The later stages reuse what the earlier ones made. Each characterisation result is stored with a digest of its deck, netlist and code, and the block with a digest of its inputs.
