@@ -4,8 +4,6 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from uplatile.printed import read_figures
-
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/uplatile.toml"
 

@@ -9,6 +9,7 @@ import pytest
 
 import bench_rows
 from bench_rows import just_past, row_misses
+from uplatile import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/uplatile.toml"
@@ -109,7 +110,7 @@ def spec_rows(path=ROOT / CONFIG):
 
 def read_figures(output, corner_name):
     """The bench's figures at one corner from what signoff sim printed."""
-    return bench_rows.read_figures(output, BENCH, corner_name, FIGURES)
+    return printed.read_figures(output, BENCH, corner_name, FIGURES)
 
 
 def misses(figures, leakage_pa, capacitance_ff):

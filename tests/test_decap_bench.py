@@ -8,6 +8,7 @@ import pytest
 
 import bench_rows
 from bench_rows import just_past, row_misses
+from uplatile import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/uplatile.toml"
@@ -70,7 +71,7 @@ def leakage_ceiling_pa(bench, path=ROOT / CONFIG):
 
 def read_figures(output, bench, corner):
     """The bench's figures at one corner from what signoff sim printed."""
-    return bench_rows.read_figures(output, bench, corner, FIGURES)
+    return printed.read_figures(output, bench, corner, FIGURES)
 
 
 def misses(figures, hand_ff, ceiling_pa):

@@ -8,7 +8,6 @@ from pathlib import Path
 
 from uplatile import effort as inverter_fit
 from uplatile.characterise import job, spice
-from uplatile.characterise.spice import CharacterisationError
 from uplatile.pla import netlist, tiles
 
 ROOT = Path(__file__).resolve().parents[2]
