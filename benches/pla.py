@@ -4,8 +4,6 @@ import bisect
 import dataclasses
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from uplatile import pla
+from uplatile.characterise import spice
 from uplatile.pla import netlist
 
 # Clock phases of every cycle in ns, a starting point until the proof issue sets them from the period bench
@@ -35,8 +34,6 @@ READ_BEFORE_PS = 10
 STEP_PS = 1
 MAX_STEP_PS = 5
 
-DECK = "pla.sp"
-LOG = "pla.out"
 WAVES = "waves.txt"
 FIGURES = ("vectors", "race")
 
@@ -70,11 +67,10 @@ def end_time(cycles):
 
 def ports(path, name):
     """The port names of a subcircuit in a netlist file."""
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise BenchError(f"{path} has no .subckt {name}")
+    try:
+        return spice.subcircuit_ports(path, name)
+    except spice.CharacterisationError as error:
+        raise BenchError(str(error)) from None
 
 
 def port_nets(personality, cell_ports):
@@ -153,22 +149,13 @@ def deck(personality, header, netlist_path, vdd):
 def simulate(lines, folder):
     """Write the deck in folder, run ngspice in batch, and return the waveforms it wrote."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK).write_text("\n".join(lines) + "\n")
     (folder / WAVES).unlink(missing_ok=True)
     try:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice not found") from None
-    output = done.stdout + done.stderr
-    (folder / LOG).write_text(output)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / LOG}")
-    for line in output.splitlines():
-        if re.match(r"^\s*(error|.*\bfatal\b|.*timestep too small)", line, re.I):
-            raise BenchError(f"ngspice said '{line.strip()}'; see {folder / LOG}")
+        spice.run(lines, folder, "pla bench")
+    except spice.CharacterisationError as error:
+        raise BenchError(str(error)) from None
     if not (folder / WAVES).is_file():
-        raise BenchError(f"ngspice wrote no {folder / WAVES}; see {folder / LOG}")
+        raise BenchError(f"ngspice wrote no {folder / WAVES}; see {folder / 'run.out'}")
     return read_waves((folder / WAVES).read_text(), folder / WAVES)
 
 

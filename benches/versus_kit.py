@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from uplatile import logic
+from uplatile.characterise import spice
 
 # Kit cell beside each logic cell
 KIT = {
@@ -31,11 +32,10 @@ class BenchError(RuntimeError):
 
 def ports(netlist, name):
     """The port names of a subcircuit in a netlist file."""
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise BenchError(f"{netlist} has no .subckt {name}")
+    try:
+        return spice.subcircuit_ports(netlist, name)
+    except spice.CharacterisationError as error:
+        raise BenchError(str(error)) from None
 
 
 def instance(name, cell_ports, nets, label):

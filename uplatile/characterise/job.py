@@ -53,13 +53,7 @@ class Cell:
         path = Path(folder) / f"{name}.spice"
         if not path.is_file():
             raise CharacterisationError(f"{name}: no extracted netlist {path}; run signoff extract first")
-        ports = None
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-                ports = words[2:]
-        if ports is None:
-            raise CharacterisationError(f"{name}: {path} has no .subckt {name}")
+        ports = spice.subcircuit_ports(path, name)
         outputs = logic.FUNCTIONS.get(name, {})
         inputs = [port for port in ports if port not in outputs and port not in logic.SUPPLIES]
         unknown = [pin for pin in logic.inputs(name) if pin not in inputs]

@@ -54,6 +54,15 @@ def parse(text, names, where):
     return values
 
 
+def subcircuit_ports(path, name):
+    """The port names of a subcircuit in a netlist file."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharacterisationError(f"{path} has no .subckt {name}")
+
+
 def run(deck, folder, where, ngspice="ngspice"):
     """Write the deck in its own folder, run ngspice in batch with one thread, and return its output."""
     folder = Path(folder)
@@ -69,6 +78,6 @@ def run(deck, folder, where, ngspice="ngspice"):
     if done.returncode != 0:
         raise CharacterisationError(f"{where}: ngspice exited with {done.returncode}; see {folder / 'run.out'}")
     for line in output.splitlines():
-        if re.match(r"^\s*(error|.*\bfatal\b)", line, re.I):
+        if re.match(r"^\s*(error|.*\bfatal\b|.*timestep too small)", line, re.I):
             raise CharacterisationError(f"{where}: ngspice said '{line.strip()}'; see {folder / 'run.out'}")
     return output

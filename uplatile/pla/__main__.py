@@ -11,19 +11,6 @@ from uplatile.pla.personality import PersonalityError
 from uplatile.revision import revision
 
 
-def sizes_of(personality, folder):
-    """The macro's sizes by logical effort, from the tile capacitances at the typical corner."""
-    typical = corners.load()[0]
-    print(f"measuring tile capacitances at {typical.name}", flush=True)
-    caps = effort.measure_capacitances(typical, folder / "effort" / "capacitance")
-    found = effort.size(personality, caps, effort.wire_capacitance())
-    sizes = found["sizes"]
-    print(f"clock driver {sizes.clock_fingers} fingers (stage effort {found['clock']['stage_effort']:.2f}), "
-          f"output inverter {sizes.output_fingers} fingers (stage effort {found['output']['stage_effort']:.2f}), "
-          f"{sizes.stages} chain stages", flush=True)
-    return sizes
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uplatile.pla", description="Build and prove a clock-delayed PLA macro.")
     parser.add_argument("what", choices=["tiles", "netlist", "study"],
@@ -48,7 +35,7 @@ def main(argv=None):
             return 0
         # Size in the netlist's folder, or in build/pla for the tiles, so that runs side by side keep apart
         folder = study.ROOT / (args.to or ("cells" if args.what == "tiles" else "build/pla"))
-        sizes = sizes_of(personality, study.FOLDER if args.what == "tiles" else folder)
+        sizes = effort.size_case(personality, (study.FOLDER if args.what == "tiles" else folder) / "effort")[2]["sizes"]
         if args.what == "tiles":
             names = [tiles.name(tile) for tile in tiles.FIXED]
             names += [tiles.name("clock_driver", sizes.clock_fingers), tiles.name("output_inverter", sizes.output_fingers)]

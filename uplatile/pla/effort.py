@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from uplatile import effort as inverter_fit
+from uplatile.characterise import corners as corner_list
 from uplatile.characterise import job, spice
 from uplatile.pla import netlist, tiles
 
@@ -98,7 +99,7 @@ def capacitance_deck(corner):
     names = []
     for label, tile, port, held in PORTS:
         nodes = []
-        for name in tiles_ports(tile):
+        for name in tiles.ports(tile):
             if name == port:
                 nodes.append(f"{label}_in")
             elif name == "VPWR":
@@ -124,14 +125,6 @@ def capacitance_deck(corner):
         control.append(f"meas tran {label}_rise integ i(v{label}) from={rise:g} to={fall:g}")
         control.append(f"meas tran {label}_fall integ i(v{label}) from={fall:g} to={end:g}")
     return lines + control + [".endc", ".end"], names
-
-
-def tiles_ports(tile):
-    """The ports of a tile from its schematic's .subckt line."""
-    for line in tiles.schematic(tile).splitlines():
-        if line.startswith(".subckt"):
-            return line.split()[2:]
-    raise EffortError(f"{tile}: no .subckt line")
 
 
 def measure_capacitances(corner, folder):
@@ -286,6 +279,19 @@ def output_path(personality, caps, loads):
     return stages, netlist.OUTPUT_LOAD_FF
 
 
+def size_case(personality, folder):
+    """(capacitances, wire capacitances, sizing) of a personality, from the tile capacitances at the typical corner."""
+    typical = corner_list.load()[0]
+    print(f"measuring tile capacitances at {typical.name}", flush=True)
+    caps = measure_capacitances(typical, Path(folder) / "capacitance")
+    wires = wire_capacitance()
+    found = size(personality, caps, wires)
+    sizes = found["sizes"]
+    print(f"clock driver {sizes.clock_fingers} fingers (stage effort {found['clock']['stage_effort']:.2f}), "
+          f"output inverter {sizes.output_fingers} fingers (stage effort {found['output']['stage_effort']:.2f})", flush=True)
+    return caps, wires, found
+
+
 def size(personality, caps, wires):
     """The macro's sizes and the figures behind them."""
     loads = line_loads(personality, caps, wires)
@@ -309,7 +315,7 @@ def inverter_cell(folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{UNIT}.spice"
     path.write_text(tiles.schematic(UNIT))
-    return job.Cell(UNIT, path, tiles_ports(UNIT), ["A"], {"Y": "!A"})
+    return job.Cell(UNIT, path, tiles.ports(UNIT), ["A"], {"Y": "!A"})
 
 
 def fit(corner, folder):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from uplatile import printed
 from uplatile.characterise import corners as corner_list
-from uplatile.pla import effort, netlist
+from uplatile.pla import effort, netlist, tiles
 from uplatile.revision import header, relative
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -120,13 +120,8 @@ def run(personality, workers=None):
     limits = bounds()
 
     # Sizes by logical effort at the typical corner
-    typical = corners[0]
-    print(f"measuring tile capacitances at {typical.name}", flush=True)
-    caps = effort.measure_capacitances(typical, FOLDER / "effort" / "capacitance")
-    wires = effort.wire_capacitance()
-    found = effort.size(personality, caps, wires)
+    caps, wires, found = effort.size_case(personality, FOLDER / "effort")
     sizes = found["sizes"]
-    print(f"sizes: clock driver {sizes.clock_fingers} fingers, output inverter {sizes.output_fingers} fingers", flush=True)
 
     # Fits and driver delays at each corner
     fits, predicted, measured = {}, {}, {}
@@ -203,7 +198,7 @@ def page(record, commit, dirty):
               "## Capacitances", "",
               "Each port capacitance is the charge that the port takes over its swing, the mean of the rising and the "
               f"falling ramp, measured by ngspice on the tile schematics at {names[0]}. The crosspoint drain is a "
-              f"{effort.tiles.CROSSPOINT_NFET} um nfet with the planned drain of {effort.DRAIN_LENGTH_UM} um. "
+              f"{tiles.CROSSPOINT_NFET} um nfet with the planned drain of {effort.DRAIN_LENGTH_UM} um. "
               "Wire capacitance per um is the kit platform's correlated figure in `$FLOW_HOME/platforms/sky130hd/setRC.tcl`.", "",
               "| Port | Capacitance (fF) |", "|---|---:|"]
     lines += [f"| {name} | {value:.3f} |" for name, value in record["caps_ff"].items()]

@@ -187,11 +187,22 @@ def parse(full):
     raise TileError(f"{full}: no such tile")
 
 
-def schematic(full):
-    """The SPICE subcircuit of a tile, named in full, as text."""
+def made(full):
+    """(ports, device lines, comment) of a tile named in full."""
     tile, fingers = parse(full)
     maker = globals()[tile]
-    ports, lines, comment = maker(fingers) if fingers is not None else maker()
+    return maker(fingers) if fingers is not None else maker()
+
+
+def ports(full):
+    """The ports of a tile named in full, in order."""
+    return made(full)[0].split()
+
+
+def schematic(full):
+    """The SPICE subcircuit of a tile, named in full, as text."""
+    _, fingers = parse(full)
+    ports, lines, comment = made(full)
     names = [line.split()[0] for line in lines]
     repeated = sorted({device_name for device_name in names if names.count(device_name) > 1})
     if repeated:
