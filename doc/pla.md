@@ -166,7 +166,7 @@ Both benches are commands in `benches/pla.py` that `signoff` runs on the macro's
 
 ## Figures on the schematic
 
-These figures come from `make pla-study` (`python -m uplatile.pla study tests/cases/wake_4x6x3.pla`) on commit 929c16d. Its page `doc/pla_schematic.md` gives every stage count. The schematic holds no wire and no junction capacitance.
+These figures come from `make pla-study` (`python -m uplatile.pla study tests/cases/wake_4x6x3.pla`) on commit fbeceaf. Its page `doc/pla_schematic.md` gives every stage count. The schematic holds no wire and no junction capacitance.
 
 | Figure | tt | ss |
 |---|---:|---:|
