@@ -1,6 +1,7 @@
 """Tie cell"""
 
-from uplatile.cells.row import GATE_LENGTH, LAYER, POLY_ENDCAP, RowCell
+from uplatile.cells.row import RowCell
+from uplatile.drawing import GATE_LENGTH, LAYER, POLY_ENDCAP
 
 # Device heights and places, in um
 WIDTH = 0.42

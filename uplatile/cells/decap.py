@@ -1,6 +1,7 @@
 """Decoupling capacitors"""
 
-from uplatile.cells.row import GATE_LENGTH, LAYER, NPC_LICON_ENCLOSURE, LICON, POLY_ENDCAP, RowCell
+from uplatile.cells.row import RowCell
+from uplatile.drawing import GATE_LENGTH, LAYER, LICON, NPC_LICON_ENCLOSURE, POLY_ENDCAP
 
 # Device heights and places, in um
 NDIFF = (0.40, 1.30)

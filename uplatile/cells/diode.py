@@ -1,6 +1,7 @@
 """Antenna diode"""
 
-from uplatile.cells.row import LAYER, RowCell
+from uplatile.cells.row import RowCell
+from uplatile.drawing import LAYER
 
 # Diffusion of the diode, in um
 DIFF = (0.145, 0.40, 0.775, 1.30)

@@ -1,6 +1,7 @@
 """Inverters"""
 
-from uplatile.cells.row import GATE_LENGTH, LAYER, POLY_ENDCAP, RowCell
+from uplatile.cells.row import RowCell
+from uplatile.drawing import GATE_LENGTH, LAYER, POLY_ENDCAP
 
 # Device heights and places, in um
 NFET_WIDTH = 0.65

@@ -1,10 +1,11 @@
 """NAND gates"""
 
 from uplatile import template
-from uplatile.cells.buffer import (DIFF_BREAK, EDGE_PAD, FIRST_COLUMN, HALF_LI1, PAD_BESIDE, PAD_CLEARANCE, PAD_REACH,
-                                   check_size, device, drains, fingers, gate_pitch, header, join_npc, join_pad,
-                                   nfet_diffusion, nfet_drain, pfet_diffusion, pfet_drain, pin_column, sites, to_rails)
-from uplatile.cells.row import LAYER, RULES, RowCell, snap
+from uplatile.cells.buffer import check_size, device, header
+from uplatile.cells.row import RowCell
+from uplatile.drawing import (DIFF_BREAK, EDGE_PAD, FIRST_COLUMN, HALF_LI1, LAYER, PAD_BESIDE, PAD_CLEARANCE, PAD_REACH,
+                              RULES, drains, fingers, gate_pitch, join_npc, join_pad, nfet_diffusion, nfet_drain,
+                              pfet_diffusion, pfet_drain, pin_column, sites, snap, to_rails)
 
 # Sizes in um from the sizing study, doc/sizing.md: its pair for the NAND, and the kit's narrower input inverter
 INPUT_NFET = 0.42

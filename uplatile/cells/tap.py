@@ -1,6 +1,7 @@
 """Well tap"""
 
-from uplatile.cells.row import LAYER, RULES, RowCell
+from uplatile.cells.row import RowCell
+from uplatile.drawing import LAYER, RULES
 
 TAP_WIDTH = 0.17
 TAP_IMPLANT_ENCLOSURE = 0.125
