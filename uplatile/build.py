@@ -4,14 +4,17 @@ import argparse
 import sys
 from pathlib import Path
 
-from uplatile import cells, layers
+from uplatile import cells, layers, tiles
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# Row cells, then the PLA logic tiles
+GENERATORS = {**cells.GENERATORS, **tiles.GENERATORS}
 
 
 def write_gds(name, folder):
     """Draw one cell and write its GDS. Returns the drawn cell."""
-    drawn = cells.GENERATORS[name]()
+    drawn = GENERATORS[name]()
     drawn.component.flatten()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"
@@ -21,7 +24,7 @@ def write_gds(name, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uplatile.build", description="Draw the row cells and write their views.")
+    parser = argparse.ArgumentParser(prog="python -m uplatile.build", description="Draw the row cells and the PLA logic tiles and write their views.")
     parser.add_argument("what", choices=["gds", "views", "names"], help="gds: layouts only; views: layouts, LEF, CDL and Verilog; names: print the cell names")
     parser.add_argument("cells", nargs="*", help="cells to draw (default: every cell)")
     parser.add_argument("--to", default="build/views", help="folder for the views (default build/views; views/ holds the committed ones)")
@@ -29,10 +32,10 @@ def main(argv=None):
     layers.activate()
 
     # Choose the cells
-    unknown = [name for name in args.cells if name not in cells.GENERATORS]
+    unknown = [name for name in args.cells if name not in GENERATORS]
     if unknown:
-        parser.error(f"no generator for {', '.join(unknown)}; the cells are {', '.join(cells.GENERATORS)}")
-    names = args.cells or list(cells.GENERATORS)
+        parser.error(f"no generator for {', '.join(unknown)}; the cells are {', '.join(GENERATORS)}")
+    names = args.cells or list(GENERATORS)
     if args.what == "names":
         print(" ".join(names))
         return 0

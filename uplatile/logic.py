@@ -3,7 +3,8 @@
 import itertools
 import re
 
-# Function of each output, in Liberty's syntax, for our cells and the kit cells compared with them
+# Function of each output, in Liberty's syntax, for our cells, the kit cells compared with them and the PLA's
+# combinational logic tiles. The input driver is a latch, described by uplatile.characterise.sequential.
 FUNCTIONS = {
     "uplatile__inv_2": {"Y": "!A"},
     "uplatile__conb_1": {"HI": "1", "LO": "0"},
@@ -13,6 +14,10 @@ FUNCTIONS = {
     "sky130_fd_sc_hd__conb_1": {"HI": "1", "LO": "0"},
     "sky130_fd_sc_hd__buf_4": {"X": "A"},
     "sky130_fd_sc_hd__nand2b_1": {"Y": "!(!A_N&B)"},
+    "uplatile_pla__output_inverter_1": {"Y": "!A"},
+    "uplatile_pla__clock_driver_3": {"Y": "A"},
+    "uplatile_pla__delay_stage": {"Y": "A&CLK"},
+    "uplatile_pla__delay_and": {"Y": "A&CLK"},
 }
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-from uplatile import cells
+from uplatile import cells, tiles
 from uplatile.revision import relative
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,8 +21,9 @@ FOLDER = ROOT / "doc" / "images"
 # Kit layers shown, by their names in the kit's layer properties
 CELL_LAYERS = ("nwell.drawing", "diff.drawing", "tap.drawing", "poly.drawing", "licon1.drawing",
                "li1.drawing", "mcon.drawing", "met1.drawing", "prBoundary.boundary")
-BLOCK_LAYERS = CELL_LAYERS + ("via.drawing", "met2.drawing", "via2.drawing", "met3.drawing",
-                              "via3.drawing", "met4.drawing", "via4.drawing", "met5.drawing")
+TILE_LAYERS = CELL_LAYERS + ("via.drawing", "met2.drawing")
+BLOCK_LAYERS = TILE_LAYERS + ("via2.drawing", "met3.drawing", "via3.drawing", "met4.drawing", "via4.drawing",
+                              "met5.drawing")
 BOUNDARY = "prBoundary.boundary"
 
 # Picture size and style
@@ -193,23 +194,24 @@ def write(pixels, target, source, properties):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Draw each row cell, and the routed block and one of its rows if given, as PNG pictures.")
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Draw each row cell and PLA logic tile, and the routed block and one of its rows if given, as PNG pictures.")
     parser.add_argument("--block", type=Path, help="routed block GDS to draw as block.png and block_row.png, for example build/block/6_final.gds")
     parser.add_argument("--to", type=Path, default=FOLDER, help="folder for the pictures (default doc/images)")
     arguments = parser.parse_args(argv)
 
     # Check every input before drawing
     properties = layer_properties()
-    sources = {name: GDS / f"{name}.gds" for name in cells.GENERATORS}
+    shown = {**{name: CELL_LAYERS for name in cells.GENERATORS}, **{name: TILE_LAYERS for name in tiles.GENERATORS}}
+    sources = {name: GDS / f"{name}.gds" for name in shown}
     for path in sources.values():
         if not path.is_file():
             raise PictureError(f"{path}: no such file; run make gds")
     if arguments.block is not None and not arguments.block.is_file():
         raise PictureError(f"{arguments.block}: no such file")
 
-    # Draw the cells
-    for name in cells.GENERATORS:
-        pixels = render(sources[name], CELL_LAYERS, properties, cell=name, height=CELL_HEIGHT)
+    # Draw the cells and tiles
+    for name, layers in shown.items():
+        pixels = render(sources[name], layers, properties, cell=name, height=CELL_HEIGHT)
         write(pixels, arguments.to / f"{name}.png", relative(sources[name]), properties)
 
     # Draw the block

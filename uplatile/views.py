@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from uplatile import logic, template
+from uplatile.pla import tiles
 from uplatile.layers import LAYER
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -177,6 +178,46 @@ def lef(name, gds, drawn_pins):
     return "\n".join(lines)
 
 
+def block_lef(name, gds, drawn_pins):
+    """The LEF abstract of a PLA tile, a block whose ports lie on met1 and met2, read from its GDS and schematic."""
+    layout, cell = read_layout(gds, name)
+    circuit = schematic(name)
+    box = region(layout, cell, LAYER.PR_BOUNDARY).bbox()
+    width, height = box.width() / 1000, box.height() / 1000
+    lines = header("#", f"cells/{name}.spice and build/gds/{name}.gds")
+    lines += ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {name}",
+              "  CLASS BLOCK ;", f"  FOREIGN {name} ;", "  ORIGIN 0 0 ;",
+              f"  SIZE {number(width)} BY {number(height)} ;", "  SYMMETRY X Y ;"]
+
+    # Pins in the schematic's order, each shape on its own metal
+    used = {"met1": db.Region(), "met2": db.Region()}
+    for port in circuit.ports:
+        if port not in drawn_pins:
+            raise ValueError(f"{name}: port {port} is not drawn")
+        pin = drawn_pins[port]
+        lines += [f"  PIN {port}", f"    DIRECTION {pin['direction']} ;", f"    USE {pin['use']} ;"]
+        if pin["direction"] == "INPUT" and circuit.gate_area(port):
+            lines.append(f"    ANTENNAGATEAREA {number(circuit.gate_area(port))} ;")
+        lines.append("    PORT")
+        for layer_name in ("met1", "met2"):
+            boxes = [shape for layer, shape in pin["shapes"] if layer == layer_name]
+            if boxes:
+                used[layer_name] += db.Region([db.Box(*(round(v * 1000) for v in one)) for one in boxes])
+                lines.append(f"      LAYER {layer_name} ;")
+                lines += [f"        RECT {' '.join(map(number, one))} ;" for one in boxes]
+        lines += ["    END", f"  END {port}"]
+
+    # Obstructions: all other metal
+    lines.append("  OBS")
+    for layer_name, layer in (("li1", LAYER.LI1), ("met1", LAYER.MET1), ("met2", LAYER.MET2)):
+        rest = region(layout, cell, layer) - used.get(layer_name, db.Region())
+        if not rest.is_empty():
+            lines.append(f"    LAYER {layer_name} ;")
+            lines += [f"      RECT {' '.join(map(number, one))} ;" for one in rects(rest)]
+    lines += ["  END", f"END {name}", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
 def drawn_diode_area(layout, cell):
     """Area in um2 of the diffusion under areaid.diode, as drawn."""
     diffusion = region(layout, cell, LAYER.DIFF) & region(layout, cell, LAYER.AREAID_DIODE)
@@ -209,12 +250,13 @@ def cdl(name):
 
 # Verilog
 
-def verilog(name, specify=(), timing=None, generator=GENERATOR):
+def verilog(name, specify=(), timing=None, generator=GENERATOR, directions=None):
     """A functional model with the supply ports of the schematic.
 
-    specify gives the lines of a specify block, and timing names where its delays come from."""
+    specify gives the lines of a specify block, and timing names where its delays come from. directions, by port,
+    replaces those read from the schematic, which takes a pass gate's terminal for an output."""
     circuit = schematic(name)
-    directions = circuit.directions()
+    directions = directions or circuit.directions()
     source = f"cells/{name}.spice" + (f" and {timing}" if timing else "")
     lines = header("//", source, generator)
     lines += ["`timescale 1ns / 1ps", "", f"module {name} ({', '.join(circuit.ports)});"]
@@ -226,6 +268,13 @@ def verilog(name, specify=(), timing=None, generator=GENERATOR):
         lines += ["", "  specify"] + [f"    {line}" for line in specify] + ["  endspecify"]
     lines += ["endmodule", ""]
     return "\n".join(lines)
+
+
+def drawn_directions(pins):
+    """The direction of each port of a tile as drawn, or None for a row cell, whose pins are read from its schematic."""
+    if not all("shapes" in pin for pin in pins.values()):
+        return None
+    return {net: pin["direction"] for net, pin in pins.items()}
 
 
 def shown(path):
@@ -240,9 +289,10 @@ def write_all(drawn, folder):
     site.write_text(site_lef())
     print(f"wrote {shown(site)}")
     for name, cell in drawn.items():
-        targets = {folder / "lef" / f"{name}.lef": lef(name, ROOT / "build" / "gds" / f"{name}.gds", cell.pins),
+        abstract = block_lef if name.startswith(tiles.PREFIX) else lef
+        targets = {folder / "lef" / f"{name}.lef": abstract(name, ROOT / "build" / "gds" / f"{name}.gds", cell.pins),
                    folder / "cdl" / f"{name}.cdl": cdl(name),
-                   folder / "verilog" / f"{name}.v": verilog(name)}
+                   folder / "verilog" / f"{name}.v": verilog(name, directions=drawn_directions(cell.pins))}
         for path, text in targets.items():
             path.write_text(text)
             print(f"wrote {shown(path)}")

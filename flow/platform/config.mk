@@ -17,7 +17,7 @@ export RCX_RULES = $(KIT_PLATFORM_DIR)/rcx_patterns.rules
 
 # The project's site, cells, Liberty and layouts
 export SC_LEF = $(UPLATILE_VIEWS)/lef/uplatile12t_site.lef
-export ADDITIONAL_LEFS = $(filter-out $(SC_LEF),$(wildcard $(UPLATILE_VIEWS)/lef/*.lef))
+export ADDITIONAL_LEFS = $(wildcard $(UPLATILE_VIEWS)/lef/uplatile__*.lef)
 export LIB_FILES = $(UPLATILE_VIEWS)/lib/uplatile__tt_025C_1v80.lib
 export GDS_FILES = $(wildcard $(UPLATILE_ROOT)/build/gds/uplatile__*.gds)
 export PLACE_SITE = uplatile12t
@@ -29,8 +29,8 @@ export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
 export FILL_CELLS = uplatile__decap_8 uplatile__decap_4 uplatile__fill_2 uplatile__fill_1
 
-# Every cell may be used
-export DONT_USE_CELLS =
+# The PLA tiles in the Liberty are parts of the macro, not cells for synthesis or repair
+export DONT_USE_CELLS = uplatile_pla__*
 
 # Ties
 export TIEHI_CELL_AND_PORT = uplatile__conb_1 HI

@@ -35,7 +35,9 @@ set constraints [open $block/abc.constr w]
 puts $constraints "set_driving_cell ${prefix}inv_2"
 puts $constraints "set_load 5.0"
 close $constraints
-abc -liberty $liberty -constr $block/abc.constr -D 10000 -dont_use *lpflow* -dont_use *probe*
+
+# Keep abc off the PLA tiles in the project's Liberty, which are parts of the macro.
+abc -liberty $liberty -constr $block/abc.constr -D 10000 -dont_use *lpflow* -dont_use *probe* -dont_use uplatile_pla__*
 
 # Ties
 hilomap -hicell ${prefix}conb_1 HI -locell ${prefix}conb_1 LO
