@@ -1,12 +1,18 @@
 """Characteriser tests"""
 
+import dataclasses
+import json
+import math
 import re
 import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from uplatile import logic
-from uplatile.characterise import corners, job, liberty, reader, spice
+from uplatile import logic, tiles
+from uplatile.characterise import __main__ as command
+from uplatile.characterise import compare, corners, job, liberty, reader, spice
 from uplatile.characterise.spice import CharacterisationError
 
 TT = corners.Corner("tt", "tt", 1.8, 25)
@@ -27,8 +33,23 @@ def test_cell(tmp_path, monkeypatch):
     return job.Cell.extracted(TEST_CELL, tmp_path)
 
 
-def fake_output(names, corner, delay_of):
-    """ngspice's printed lines for every name, with delays from delay_of(tag) in s."""
+def all_names(cell, corner=TT):
+    """Every name that the parts of a cell's job print."""
+    names = {}
+    for part in job.parts(cell, corner):
+        names.update(part.names)
+    return names
+
+
+def total_steps(cell, corner=TT):
+    """The largest steps of all the transients of a cell's job."""
+    return sum(part.steps for part in job.parts(cell, corner))
+
+
+def fake_output(names, corner, delay_of, inverting=False):
+    """ngspice's printed lines for every name, with delays from delay_of(tag) in s.
+
+    The output follows the input, or its inverse where inverting is set."""
     lines = []
     for name, point in names.items():
         if name.startswith("leak_"):
@@ -37,7 +58,7 @@ def fake_output(names, corner, delay_of):
         tag, what = name.rsplit("_", 1)
         rising = "input rise" in point
         value = {"delay": delay_of(tag), "slew": 20e-12, "supply": -5e-15, "input": -3e-15 if rising else 3e-15,
-                 "rest": 0.0, "level": corner.vdd if rising else 0.0}[what]
+                 "rest": 0.0, "level": corner.vdd if rising != inverting else 0.0}[what]
         lines.append(f"{name}                =  {value:e} targ=  1e-09 trig=  1e-09")
     return "\n".join(lines) + "\n"
 
@@ -124,7 +145,7 @@ def test_tables_take_the_slowest_side_state_at_each_point(test_cell, tmp_path, m
         slow = {"00": "0", "11": "2"}.get(point)
         return 90e-12 if side == slow else 10e-12 + 1e-12 * int(side)
 
-    _, names, _ = job.deck(test_cell, TT)
+    names = all_names(test_cell)
     monkeypatch.setattr(spice, "run", lambda lines, folder, where: fake_output(names, TT, delay_of))
     result = job.run(test_cell, TT, tmp_path)
     arc = next(arc for arc in result["arcs"] if arc["related_pin"] == "A")
@@ -135,7 +156,7 @@ def test_tables_take_the_slowest_side_state_at_each_point(test_cell, tmp_path, m
 
 def test_a_missing_table_point_stops_the_run_with_its_point(test_cell, tmp_path, monkeypatch):
     print("dropping one measurement from the output of a whole run")
-    _, names, _ = job.deck(test_cell, TT)
+    names = all_names(test_cell)
     text = fake_output(names, TT, lambda tag: 10e-12)
     text = re.sub(r"^a0s1p34f_delay .*\n", "", text, flags=re.M)
     monkeypatch.setattr(spice, "run", lambda lines, folder, where: text)
@@ -145,7 +166,7 @@ def test_a_missing_table_point_stops_the_run_with_its_point(test_cell, tmp_path,
 
 def test_an_unsettled_output_stops_the_run(test_cell, tmp_path, monkeypatch):
     print("giving one output a level short of its rail")
-    _, names, _ = job.deck(test_cell, TT)
+    names = all_names(test_cell)
     text = fake_output(names, TT, lambda tag: 10e-12)
     text = re.sub(r"^(a0s0p66f_level\s+=\s+)\S+", r"\g<1>1.7", text, flags=re.M)
     monkeypatch.setattr(spice, "run", lambda lines, folder, where: text)
@@ -155,7 +176,7 @@ def test_an_unsettled_output_stops_the_run(test_cell, tmp_path, monkeypatch):
 
 def test_energy_subtracts_the_load_only_where_it_charges(test_cell, tmp_path, monkeypatch):
     print("checking the energy of each edge against a hand calculation")
-    _, names, _ = job.deck(test_cell, TT)
+    names = all_names(test_cell)
     monkeypatch.setattr(spice, "run", lambda lines, folder, where: fake_output(names, TT, lambda tag: 10e-12))
     result = job.run(test_cell, TT, tmp_path)
     arc = result["arcs"][0]
@@ -168,7 +189,7 @@ def test_energy_subtracts_the_load_only_where_it_charges(test_cell, tmp_path, mo
 
 def test_pin_capacitance_is_charge_over_swing(test_cell, tmp_path, monkeypatch):
     print("checking the input capacitance against a hand calculation")
-    _, names, _ = job.deck(test_cell, TT)
+    names = all_names(test_cell)
     monkeypatch.setattr(spice, "run", lambda lines, folder, where: fake_output(names, TT, lambda tag: 10e-12))
     result = job.run(test_cell, TT, tmp_path)
 
@@ -203,7 +224,7 @@ def test_options_without_gmin_are_refused(tmp_path):
 
 def test_liberty_units(test_cell, tmp_path, monkeypatch):
     print("writing one cell's Liberty and reading back its units")
-    _, names, _ = job.deck(test_cell, TT)
+    names = all_names(test_cell)
     monkeypatch.setattr(spice, "run", lambda lines, folder, where: fake_output(names, TT, lambda tag: 10e-12))
     result = job.run(test_cell, TT, tmp_path)
     text = liberty.library(TT, [result], {TEST_CELL: 5.6304})
@@ -340,27 +361,28 @@ def test_one_refuses_two_groups_of_the_same_name():
 def test_a_stored_result_is_reused_only_for_the_same_inputs(test_cell, tmp_path, monkeypatch):
     print("running twice on the same inputs, then once on a changed netlist")
     runs = []
-    _, names, _ = job.deck(test_cell, TT)
+    names = all_names(test_cell)
 
     def fake_run(lines, folder, where):
         runs.append(folder)
         return fake_output(names, TT, lambda tag: 10e-12)
 
     monkeypatch.setattr(spice, "run", fake_run)
+    sessions = len(job.parts(test_cell, TT))
     first = job.run(test_cell, TT, tmp_path / "run")
     second = job.run(test_cell, TT, tmp_path / "run")
-    assert len(runs) == 1 and first == second
+    assert len(runs) == sessions and first == second
 
     # Change the netlist, which must start a new run.
     test_cell.netlist.write_text(TEST_NETLIST + "* changed\n")
     job.run(test_cell, TT, tmp_path / "run")
-    assert len(runs) == 2
+    assert len(runs) == 2 * sessions
 
 
 def test_a_garbled_stored_result_is_run_again(test_cell, tmp_path, monkeypatch):
     print("running over a stored result that is not JSON")
     runs = []
-    _, names, _ = job.deck(test_cell, TT)
+    names = all_names(test_cell)
     (tmp_path / "run").mkdir()
     (tmp_path / "run" / "result.json").write_text("{ not json")
 
@@ -370,4 +392,310 @@ def test_a_garbled_stored_result_is_run_again(test_cell, tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     job.run(test_cell, TT, tmp_path / "run")
-    assert len(runs) == 1
+    assert len(runs) == len(job.parts(test_cell, TT))
+
+
+# Window rule
+
+def test_window_grows_with_slew_and_load():
+    print("checking that the window and step follow the point's slew and load")
+    small, small_step = job.window(0.01, 0.0005)
+    slow, _ = job.window(1.5, 0.0005)
+    heavy, heavy_step = job.window(0.01, 0.331431)
+    assert small == pytest.approx((0.01 / 0.6 + job.SETTLE_NS + job.SETTLE_NS_PER_PF * 0.0005) * 1e-9)
+    assert slow - small == pytest.approx((1.5 - 0.01) / 0.6 * 1e-9)
+    assert heavy - small == pytest.approx(job.SETTLE_NS_PER_PF * (0.331431 - 0.0005) * 1e-9)
+    assert small_step == pytest.approx(small / job.STEPS_PER_WINDOW)
+    assert heavy_step == pytest.approx(job.LARGEST_STEP_PS * 1e-12)
+
+
+@pytest.mark.parametrize("slew, load", [
+    (job.WINDOW_SLEW_LIMIT_NS * 1.000001, 0.0005),
+    (0.01, job.WINDOW_LOAD_LIMIT_PF * 1.000001),
+    (0.0, 0.0005),
+    (0.01, -0.0005),
+], ids=["slew_just_past", "load_just_past", "no_slew", "negative_load"])
+def test_window_refuses_a_point_past_its_limits(slew, load):
+    print(f"asking the window rule for slew {slew} ns and load {load} pF")
+    job.window(job.WINDOW_SLEW_LIMIT_NS, job.WINDOW_LOAD_LIMIT_PF)
+    with pytest.raises(CharacterisationError, match="outside"):
+        job.window(slew, load)
+
+
+@pytest.mark.parametrize("slew, load", [(None, 0.0005), ("fast", 0.0005), (0.01, math.nan), (0.01, math.inf), (True, 0.0005)],
+                         ids=["missing_slew", "garbled_slew", "nan_load", "infinite_load", "boolean_slew"])
+def test_window_refuses_a_missing_or_garbled_input(slew, load):
+    print(f"asking the window rule for slew {slew!r} and load {load!r}")
+    with pytest.raises(CharacterisationError, match="not a number"):
+        job.window(slew, load)
+
+
+# Jobs split into parts
+
+@pytest.mark.parametrize("costs, limit, parts, totals", [
+    ([5, 3, 3, 1], 6, [0, 1, 1, 0], [6, 6]),
+    ([1, 3, 3, 5], 6, [0, 1, 1, 0], [6, 6]),
+    ([4, 4, 4], 100, [0, 0, 0], [12]),
+    ([], 10, [], [0]),
+], ids=["largest_first", "largest_last", "one_part", "no_points"])
+def test_share_fills_the_lightest_part(costs, limit, parts, totals):
+    print(f"sharing costs {costs} into parts of about {limit}")
+    placed = job.share(costs, limit)
+    assert placed == parts
+    assert [sum(cost for cost, part in zip(costs, placed) if part == number) for number in range(len(totals))] == totals
+
+
+def test_share_refuses_a_limit_that_is_not_positive():
+    print("sharing into parts of 0 steps")
+    with pytest.raises(CharacterisationError, match="must be positive"):
+        job.share([1, 2], 0)
+
+
+def test_parts_hold_every_point_once(test_cell):
+    print("splitting the test cell's job into parts and counting its transients")
+    whole = job.parts(test_cell, TT, limit=1e12)
+    split = job.parts(test_cell, TT, limit=total_steps(test_cell) / 3)
+    assert len(whole) == 1 and len(split) == 3
+    assert {part.count for part in split} == {3}
+    names = [name for part in split for name in part.names]
+    assert sorted(names) == sorted(whole[0].names)
+
+    # A to Y has three side states, B and C one each: five sets of 7 by 7 points, and 8 input states for leakage.
+    transients = [line for part in split for line in part.lines if line.startswith("tran ")]
+    assert len(transients) == 5 * 7 * 7
+    assert [sum(line == "op" for line in part.lines) for part in split] == [8, 0, 0]
+    steps = [part.steps for part in split]
+    largest = max(int(line.split()[2] and math.ceil(float(line.split()[2]) / float(line.split()[1]))) for line in transients)
+    print(f"  steps per part {steps}, largest point {largest}")
+    assert max(steps) - min(steps) <= largest
+
+
+def test_split_job_gives_the_same_result(test_cell, tmp_path, monkeypatch):
+    print("running the test cell in one part and in three, on the same fake output")
+    names = all_names(test_cell)
+    text = fake_output(names, TT, lambda tag: 10e-12 + 1e-12 * (sum(map(ord, tag)) % 7))
+    folders = []
+
+    def fake_run(lines, folder, where):
+        folders.append(folder.relative_to(tmp_path).as_posix())
+        return text
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    steps = total_steps(test_cell)
+    monkeypatch.setattr(job, "STEPS_PER_JOB", steps)
+    whole = job.run(test_cell, TT, tmp_path / "whole")
+    monkeypatch.setattr(job, "STEPS_PER_JOB", steps / 3)
+    split = job.run(test_cell, TT, tmp_path / "split")
+    assert folders == ["whole/part1", "split/part1", "split/part2", "split/part3"]
+    assert whole["inputs_key"] != split["inputs_key"]
+    whole.pop("inputs_key"), split.pop("inputs_key")
+    assert whole == split
+
+
+def test_a_missing_part_stops_the_merge(test_cell):
+    print("merging the parts of a job with its second part missing")
+    planned = job.parts(test_cell, TT, limit=total_steps(test_cell) / 3)
+    values = {part.number: spice.parse(fake_output(part.names, TT, lambda tag: 10e-12), part.names, "here") for part in planned}
+    job.merge(test_cell, TT, planned, values, "key")
+    del values[1]
+    with pytest.raises(CharacterisationError, match="test__a21o at tt: part 2 of 3 has no values"):
+        job.merge(test_cell, TT, planned, values, "key")
+
+
+# Grids of the PLA logic tiles
+
+TEST_TILE = "test__tile_inv"
+TEST_TILE_NETLIST = f""".subckt {TEST_TILE} A VGND VPWR Y
+.ends {TEST_TILE}
+"""
+TEST_GRID = {"slews_ns": (0.02, 0.045, 0.1, 0.22, 0.5), "loads_pf": (0.002, 0.004, 0.008, 0.015, 0.03)}
+
+
+@pytest.fixture
+def test_tile(tmp_path, monkeypatch):
+    """A made-up tile with a 5 by 5 grid, and only VPWR and VGND for supplies."""
+    (tmp_path / f"{TEST_TILE}.spice").write_text(TEST_TILE_NETLIST)
+    monkeypatch.setitem(logic.FUNCTIONS, TEST_TILE, {"Y": "!A"})
+    monkeypatch.setitem(tiles.GRIDS, TEST_TILE, TEST_GRID)
+    return job.Cell.extracted(TEST_TILE, tmp_path)
+
+
+def fake_result(cell, tmp_path, monkeypatch):
+    """A cell's result from fake ngspice output, its output inverting where every arc is negative unate."""
+    names = all_names(cell)
+    inverting = all(arc[2] == "negative_unate" for arc in cell.arcs())
+    monkeypatch.setattr(spice, "run", lambda lines, folder, where: fake_output(names, TT, lambda tag: 10e-12, inverting))
+    return job.run(cell, TT, tmp_path / cell.name)
+
+
+def test_tile_takes_its_grid_and_middle_points(test_tile, test_cell):
+    print("reading a tile's grid from uplatile.tiles and a row cell's from the kit")
+    assert (test_tile.slews_ns, test_tile.loads_pf) == (TEST_GRID["slews_ns"], TEST_GRID["loads_pf"])
+    assert test_tile.capacitance_point == test_tile.specify_point == (2, 2)
+    assert (test_cell.slews_ns, test_cell.loads_pf) == (job.SLEWS_NS, job.LOADS_PF)
+    assert (test_cell.capacitance_point, test_cell.specify_point) == ((3, 3), (2, 3))
+    lines = job.parts(test_tile, TT)[0].lines
+    assert sum(line.startswith("tran ") for line in lines) == 25
+    assert "alter cload_y = 0.03p" in lines and not any("0.331431" in line for line in lines)
+
+
+@pytest.mark.parametrize("slews, message", [
+    ((0.02, 0.045, 0.045, 0.1), "do not rise"),
+    ((0.1, 0.045), "do not rise"),
+    (tuple(0.01 * (number + 1) for number in range(11)), "11 slews, not 1 to 10"),
+    ((), "0 slews"),
+], ids=["repeated", "falling", "eleven", "empty"])
+def test_a_grid_the_deck_cannot_take_is_refused(test_tile, slews, message):
+    print(f"characterising a tile whose slews are {slews}")
+    with pytest.raises(CharacterisationError, match=message):
+        job.parts(dataclasses.replace(test_tile, slews_ns=slews), TT)
+
+
+def test_tile_tables_and_specify_use_its_grid(test_tile, tmp_path, monkeypatch):
+    print("writing a tile's tables and specify line at the middle of its own grid")
+    names = all_names(test_tile)
+    monkeypatch.setattr(spice, "run", lambda lines, folder, where: fake_output(
+        names, TT, lambda tag: 50e-12 if tag.startswith("a0s0p22") else 10e-12, inverting=True))
+    result = job.run(test_tile, TT, tmp_path)
+    assert result["specify_point"] == [2, 2]
+    assert [len(row) for row in result["arcs"][0]["cell_rise"]] == [5] * 5
+    assert command.specify(result) == ["(A => Y) = (0.050, 0.050);"]
+
+
+def test_tile_pg_pins_have_no_bias(test_tile, test_cell, tmp_path, monkeypatch):
+    print("writing the supply pins of a tile without bias pins and of a row cell with them")
+    text = liberty.library(TT, [fake_result(test_cell, tmp_path, monkeypatch), fake_result(test_tile, tmp_path, monkeypatch)],
+                           {TEST_CELL: 5.6304, TEST_TILE: 3.0})
+    library = reader.parse(text)
+    tile = library.one("cell", TEST_TILE)
+    assert sorted(name for group in tile.find("pg_pin") for name in group.names) == ["VGND", "VPWR"]
+    assert all("related_bias_pin" not in group.attributes for group in tile.find("pg_pin"))
+    row = library.one("cell", TEST_CELL)
+    assert row.one("pg_pin", "VPWR").attributes["related_bias_pin"] == "VPB"
+    assert row.one("pg_pin", "VGND").attributes["related_bias_pin"] == "VNB"
+    assert row.one("pg_pin", "VPB").attributes["physical_connection"] == "device_layer"
+
+
+def test_liberty_without_supply_pins_is_refused(test_cell, tmp_path, monkeypatch):
+    print("writing a cell whose result names no supply pins")
+    result = fake_result(test_cell, tmp_path, monkeypatch)
+    result["supplies"] = []
+    with pytest.raises(ValueError, match="supply pins"):
+        liberty.cell(result, 5.6304)
+
+
+def test_templates_per_grid_size_read_by_opensta(test_tile, test_cell, tmp_path, monkeypatch):
+    print("writing a library of a 7 by 7 row cell and a 5 by 5 tile, then reading it with OpenSTA")
+    results = [fake_result(test_cell, tmp_path, monkeypatch), fake_result(test_tile, tmp_path, monkeypatch)]
+    text = liberty.library(TT, results, {TEST_CELL: 5.6304, TEST_TILE: 3.0})
+    library = reader.parse(text)
+    templates = {group.names[0]: group for kind in ("lu_table_template", "power_lut_template") for group in library.find(kind)}
+    assert sorted(templates) == ["delay_template", "delay_template_5x5", "energy_template", "energy_template_5x5"]
+    assert templates["delay_template_5x5"].complex["index_1"] == ["1, 2, 3, 4, 5"]
+    timing = library.one("cell", TEST_TILE).one("pin", "Y").one("timing")
+    assert timing.one("cell_rise").names == ["delay_template_5x5"]
+    assert library.one("cell", TEST_CELL).one("pin", "Y").find("timing")[0].one("cell_rise").names == ["delay_template"]
+
+    # OpenSTA warns of a table whose template is not in the library.
+    if shutil.which("sta") is None:
+        pytest.fail("sta: not on PATH")
+    path = tmp_path / "mixed.lib"
+    path.write_text(text)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    assert not re.search(r"warning|error", run.stdout + run.stderr, re.I)
+
+
+# Comparison of two characterisations
+
+def test_comparison_limit_is_the_larger_of_share_and_floor():
+    print("comparing times just inside and just past 1% and 2 ps")
+    assert compare.ratio(1e-9, 1.0099e-9) < 1 < compare.ratio(1e-9, 1.0101e-9)
+    assert compare.ratio(1e-9, 0.9899e-9) > 1
+    assert compare.ratio(100e-12, 101.99e-12) < 1 < compare.ratio(100e-12, 102.01e-12)
+    assert compare.ratio(-70e-12, -72.01e-12) > 1
+
+
+def test_comparison_worst_in_both_orders():
+    print("picking the worst of unequal ratios in both orders")
+    rows = [{"ratio": 0.2}, {"ratio": 0.9}, {"ratio": 0.5}]
+    assert compare.worst(rows, lambda row: row["ratio"]) is rows[1]
+    assert compare.worst(rows[::-1], lambda row: row["ratio"]) is rows[1]
+    with pytest.raises(compare.ComparisonError):
+        compare.worst([], lambda row: row["ratio"])
+
+
+def write_results(folder, result, change=None):
+    """A results folder of one cell at tt, with one table value changed."""
+    data = json.loads(json.dumps(result))
+    if change:
+        kind, row, column, value = change
+        data["arcs"][0][kind][row][column] = value
+    (folder / "tt" / data["cell"]).mkdir(parents=True)
+    (folder / "tt" / data["cell"] / "result.json").write_text(json.dumps(data))
+
+
+def test_comparison_command_fails_a_point_past_the_limit(test_cell, tmp_path, monkeypatch, capsys):
+    print("comparing two result folders that differ at one point, inside and past the limit")
+    result = fake_result(test_cell, tmp_path / "runs", monkeypatch)
+    write_results(tmp_path / "before", result)
+    write_results(tmp_path / "inside", result, ("cell_rise", 6, 6, 11.9e-12))
+    write_results(tmp_path / "past", result, ("cell_fall", 0, 0, 12.1e-12))
+    assert compare.main([str(tmp_path / "before"), str(tmp_path / "inside")]) == 0
+    assert compare.main([str(tmp_path / "before"), str(tmp_path / "past")]) == 1
+    assert "cell_fall at (0, 0) 10.00 ps to 12.10 ps, 1.05 of its limit" in capsys.readouterr().out
+
+
+def test_comparison_refuses_a_missing_or_garbled_result(test_cell, tmp_path, monkeypatch):
+    print("comparing with a folder that lacks the cell, then with one whose result is not JSON")
+    write_results(tmp_path / "before", fake_result(test_cell, tmp_path / "runs", monkeypatch))
+    (tmp_path / "after").mkdir()
+    with pytest.raises(compare.ComparisonError, match="no such file"):
+        compare.main([str(tmp_path / "before"), str(tmp_path / "after")])
+    (tmp_path / "after" / "tt" / TEST_CELL).mkdir(parents=True)
+    (tmp_path / "after" / "tt" / TEST_CELL / "result.json").write_text("{ not json")
+    with pytest.raises(compare.ComparisonError, match="not JSON"):
+        compare.main([str(tmp_path / "before"), str(tmp_path / "after")])
+    with pytest.raises(compare.ComparisonError, match="no results"):
+        compare.main([str(tmp_path / "after" / "tt"), str(tmp_path / "before")])
+
+
+# One point against a second simulation
+
+def plain_deck(cell, corner, slew_ns, load_pf):
+    """One transient of one instance into one load, at a fixed small step: the input rises at 1 ns and falls at 11 ns."""
+    vdd = corner.vdd
+    ramp = slew_ns / 0.6
+    lines = spice.header("plain inv_2 point", corner) + [
+        f'.include "{cell.netlist.resolve()}"',
+        f"Vpwr pwr 0 {vdd:g}",
+        f"Va a 0 pwl(0 0 1n 0 {1 + ramp:.9g}n {vdd:g} 11n {vdd:g} {11 + ramp:.9g}n 0)",
+        f"X1 a 0 0 pwr pwr y {cell.name}",
+        f"C1 y 0 {load_pf:g}p",
+        ".control", "set num_threads=1", "tran 0.5p 21n 0 0.5p"]
+    for name, start, way, out in (("fall", 1, "rise", "fall"), ("rise", 11, "fall", "rise")):
+        low, high = (0.2 * vdd, 0.8 * vdd) if out == "rise" else (0.8 * vdd, 0.2 * vdd)
+        lines += [f"meas tran {name}_delay trig v(a) val={vdd / 2:g} td={start}n {way}=1 targ v(y) val={vdd / 2:g} td={start}n {out}=1",
+                  f"meas tran {name}_slew trig v(y) val={low:g} td={start}n {out}=1 targ v(y) val={high:g} td={start}n {out}=1"]
+    return lines + [".endc", ".end"], ["fall_delay", "fall_slew", "rise_delay", "rise_slew"]
+
+
+def test_one_point_of_inv_2_against_a_plain_deck(tmp_path):
+    print("running one point of uplatile__inv_2 at tt through the per-point deck and through a plain deck")
+    cell = job.Cell.extracted("uplatile__inv_2")
+    slew, load = job.SLEWS_NS[3], job.LOADS_PF[3]
+    one = dataclasses.replace(cell, slews_ns=(slew,), loads_pf=(load,), capacitance_point=(0, 0), specify_point=(0, 0))
+    lines, names = plain_deck(cell, TT, slew, load)
+
+    # Run the two sessions side by side.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ours = pool.submit(job.run, one, TT, tmp_path / "point")
+        plain = pool.submit(lambda: spice.parse(spice.run(lines, tmp_path / "plain", "plain deck"), names, "plain deck"))
+        arc, values = ours.result()["arcs"][0], plain.result()
+    for kind, name in (("cell_rise", "rise_delay"), ("cell_fall", "fall_delay"),
+                       ("rise_transition", "rise_slew"), ("fall_transition", "fall_slew")):
+        print(f"  {kind}: per-point {arc[kind][0][0] * 1e12:.3f} ps, plain {values[name] * 1e12:.3f} ps")
+        assert compare.ratio(values[name], arc[kind][0][0]) <= 1

@@ -8,8 +8,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from uplatile import cells, views
-from uplatile.characterise import corners, job, liberty
+from uplatile import build, views
+from uplatile.characterise import corners, job, liberty, sequential
 from uplatile.characterise.spice import CharacterisationError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -26,8 +26,8 @@ def area(name, folder):
 
 
 def specify(result):
-    """Specify lines of one cell from its tables at job.SPECIFY_POINT, in ns."""
-    row, column = job.SPECIFY_POINT
+    """Specify lines of one cell from its tables at its specify point, in ns."""
+    row, column = result["specify_point"]
     lines = []
     for arc in result["arcs"]:
         rise = arc["cell_rise"][row][column] / liberty.TIME_NS
@@ -37,47 +37,94 @@ def specify(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uplatile.characterise", description="Characterise the extracted row cells and write Liberty and timed Verilog.")
+    parser = argparse.ArgumentParser(prog="python -m uplatile.characterise", description="Characterise the extracted row cells and PLA logic tiles and write Liberty and timed Verilog.")
     parser.add_argument("cells", nargs="*", help="cells to characterise (default: every cell)")
     parser.add_argument("--to", default="build/views", help="views folder that holds the LEF and takes lib/ and verilog/ (default build/views)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at once (default: the core count)")
     args = parser.parse_args(argv)
-    names = args.cells or list(cells.GENERATORS)
+    names = args.cells or list(build.GENERATORS)
     folder = ROOT / args.to
     started = time.monotonic()
 
-    # Jobs of every cell and corner
-    cell_list = [job.Cell.extracted(name) for name in names]
+    # Parts of every cell and corner whose stored result is out of date
+    # The input driver is a latch, which uplatile.characterise.sequential runs in one session a corner.
+    cell_list = [job.Cell.extracted(name) for name in names if name != sequential.CELL]
     corner_list = corners.load()
-    tasks = [(cell, corner) for corner in corner_list for cell in cell_list]
-    print(f"characterising {len(cell_list)} cells at {len(corner_list)} corners with {args.jobs} workers")
+    latch_corners = [corner for corner in corner_list if sequential.CELL in names]
+    jobs, results, tasks = [], {}, []
+    for corner in corner_list:
+        for cell in cell_list:
+            where = ROOT / "build" / "char" / corner.name / cell.name
+            planned = job.parts(cell, corner)
+            key = job.inputs_key(planned, cell)
+            jobs.append((cell, corner, where, planned, key))
+            results[(cell.name, corner.name)] = job.stored(where, key)
+            if results[(cell.name, corner.name)] is None:
+                tasks += [(cell, corner, where, part) for part in planned]
+    print(f"characterising {len(cell_list)} cells at {len(corner_list)} corners with {args.jobs} workers: "
+          f"{len(tasks)} ngspice sessions, {len(jobs) - len({(task[0].name, task[1].name) for task in tasks})} results stored")
+
+    # Start the longest parts first, so that none is left to run alone at the end.
+    tasks.sort(key=lambda task: -task[3].steps)
 
     def work(task):
-        cell, corner = task
+        cell, corner, where, part = task
         begun = time.monotonic()
-        result = job.run(cell, corner, ROOT / "build" / "char" / corner.name / cell.name)
-        print(f"  {cell.name} at {corner.name}: {len(result['arcs'])} arcs, {len(result['leakage'])} leakage states, "
-              f"{time.monotonic() - begun:.0f} s")
-        return result
+        values = job.simulate(cell, corner, part, where)
+        share = f", part {part.number + 1} of {part.count}" if part.count > 1 else ""
+        print(f"  {cell.name} at {corner.name}{share}: {part.steps} steps, {time.monotonic() - begun:.0f} s", flush=True)
+        return (cell.name, corner.name, part.number), values
 
+    def latch(corner):
+        begun = time.monotonic()
+        result = sequential.run(corner, ROOT / "build" / "char" / corner.name / sequential.CELL)
+        print(f"  {sequential.CELL} at {corner.name}: {len(result['arcs'])} arcs, {len(result['constraints'])} "
+              f"constraints, {time.monotonic() - begun:.0f} s", flush=True)
+        return corner.name, result
+
+    # Start the latch first, since one of its sessions is longer than any part.
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = list(pool.map(work, tasks))
+        started_latches = [pool.submit(latch, corner) for corner in latch_corners]
+        values = dict(pool.map(work, tasks))
+        latch_results = dict(future.result() for future in started_latches)
 
-    # Liberty per corner
-    areas = {cell.name: area(cell.name, folder) for cell in cell_list}
+    # Merge the parts of each job
+    for cell, corner, where, planned, key in jobs:
+        if results[(cell.name, corner.name)] is None:
+            found = {part.number: values[(cell.name, corner.name, part.number)] for part in planned
+                     if (cell.name, corner.name, part.number) in values}
+            result = job.merge(cell, corner, planned, found, key)
+            job.store(where, result)
+            results[(cell.name, corner.name)] = result
+        result = results[(cell.name, corner.name)]
+        print(f"  {cell.name} at {corner.name}: {len(result['arcs'])} arcs, {len(result['leakage'])} leakage states")
+
+    for name, result in latch_results.items():
+        results[(sequential.CELL, name)] = result
+
+    # Liberty per corner, in the order of the names
+    areas = {name: area(name, folder) for name in names}
     (folder / "lib").mkdir(parents=True, exist_ok=True)
     for corner in corner_list:
         path = folder / "lib" / f"{corner.library}.lib"
-        path.write_text(liberty.library(corner, [result for result in results if result["corner"] == corner.name], areas))
+        ordered = [results[(name, corner.name)] for name in names]
+        written = {sequential.CELL: (sequential.templates(result), sequential.cell_lines(result, areas[sequential.CELL]))
+                   for result in ordered if result["cell"] == sequential.CELL}
+        path.write_text(liberty.library(corner, ordered, areas, written))
         print(f"wrote {views.shown(path)}")
 
     # Timed Verilog from the first corner
     (folder / "verilog").mkdir(parents=True, exist_ok=True)
-    for result in results:
-        if result["corner"] == corner_list[0].name and result["arcs"]:
+    if latch_corners:
+        path = folder / "verilog" / f"{sequential.CELL}.v"
+        path.write_text(sequential.verilog(results[(sequential.CELL, corner_list[0].name)]))
+        print(f"wrote {views.shown(path)}")
+    for cell in cell_list:
+        result = results[(cell.name, corner_list[0].name)]
+        if result["arcs"]:
             path = folder / "verilog" / f"{result['cell']}.v"
-            row, column = job.SPECIFY_POINT
-            timing = (f"{corner_list[0].library}.lib at input slew {job.SLEWS_NS[row]:g} ns and load {job.LOADS_PF[column]:g} pF"
+            row, column = result["specify_point"]
+            timing = (f"{corner_list[0].library}.lib at input slew {result['slews_ns'][row]:g} ns and load {result['loads_pf'][column]:g} pF"
                       " (rise, fall in ns)")
             path.write_text(views.verilog(result["cell"], specify(result), timing, liberty.GENERATOR))
             print(f"wrote {views.shown(path)}")
