@@ -17,7 +17,7 @@ library: $(PYTHON)
 	$(MAKE) extract
 	$(PYTHON) -m uplatile.characterise --to build/views
 
-# Extract every row cell, and the kit cells that the leakage bench compares, with the command that sign-off uses
+# Extract every row cell and logic tile, and the kit cells that the leakage bench compares, with the command that sign-off uses
 extract: $(PYTHON)
 	$(SIGNOFF) extract signoff/uplatile.toml $$($(PYTHON) -m uplatile.build names) \
 	    $$($(PYTHON) -c 'from uplatile import leakage; print(*leakage.kit_cells())')

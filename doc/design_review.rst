@@ -12,15 +12,16 @@ reason why no change is needed. The test column names the check or bench
 that covers the fix. Where that column says *Planned*, the tests named after
 that word do not exist yet and come with the step named in the status column.
 
-The status is given as of the PLA front end. By then the ten row cells are
-drawn, characterised at tt and ss, placed and routed in a block, and proven
-by every check of ``signoff`` that applies to them. The PLA macro exists as
-a netlist of tile schematics, written from its personality and proven on the
-schematic at tt and ss by the vectors and race benches through
-``signoff sim --schematic`` (``doc/pla_schematic.md``). No tile is drawn yet,
-so nothing of the macro is extracted, characterised or signed off. Each open
-row names the row of ``signoff/pending`` that keeps it listed in every
-sign-off run until the work is done.
+The status is given as of the PLA logic tiles. By then the ten row cells
+are drawn, characterised at tt and ss, placed and routed in a block, and
+proven by every check of ``signoff`` that applies to them. The PLA macro
+exists as a netlist of tile schematics, written from its personality and
+proven on the schematic at tt and ss by the vectors and race benches through
+``signoff sim --schematic`` (``doc/pla_schematic.md``). Its five logic tiles
+are drawn, characterised and signed off alone. The plane tiles are not drawn
+yet, so nothing of the macro itself is extracted, characterised or signed
+off. Each open row names the row of ``signoff/pending`` that keeps it listed
+in every sign-off run until the work is done.
 
 The status words mean the following.
 
@@ -59,12 +60,14 @@ Findings of the first review
        rises, and ``tests/test_pla_bench.py`` runs it over all 16 vectors
        at tt on the written netlist. Planned, the logic and arcs checks of
        ``signoff`` on the macro.
-     - Latch in the schematic. The input driver tile
-       (``cells/uplatile_pla__input_driver.spice``) holds a latch
-       transparent while CLK is low, and the vectors bench gives 0
+     - Latch in the schematic and in the input driver tile. The tile holds
+       a latch transparent while CLK is low, and the vectors bench gives 0
        mismatches at tt and ss on the schematic (``make pla-study``). The
-       Liberty latch groups, setup and hold are open (``scope:tiles:*``,
-       ``scope:macro:uplatile_pla_wake_4x6x3``).
+       tile's Liberty has its latch group, setup and hold of D to CLK
+       rising and the least CLK low width, found by search on the extracted
+       tile, and ``signoff``'s logic and arcs checks pass on it. The
+       macro's latch groups, setup and hold, which add the settling of the
+       literal lines, are open (``scope:macro:uplatile_pla_wake_4x6x3``).
    * - DR-2
      - The layer map had no ``areaid.diode`` (81/23), so the antenna diode
        would extract as plain diffusion and fail LVS. It also had no VIA2
@@ -177,8 +180,9 @@ Findings of the first review
        once and confirmed at the corners of the grid.
      - The characterisation time that ``python -m uplatile.characterise``
        prints in the library stage of ``.ci/run``.
-     - Done for the row cells. One session per cell and corner holds a copy
-       of the cell for every grid point in one transient. The macro's
+     - Done for the row cells and the logic tiles. Each session loads the
+       models once and runs every grid point of a cell and corner as its
+       own transient, and a long job is split into parts. The macro's
        vector search comes with the macro.
    * - DR-10
      - A fault whose build is ``make`` characterises and routes everything
@@ -552,8 +556,16 @@ manual's pulse width rule, which the reviewer left open.
      - serious
      - Per-point transients must cut core time, measured on 2 cores. Tile
        tables span only the macro's own slews and loads.
-     - Planned. The characterisation times printed by the build.
-     - Open (``scope:tiles:*``).
+     - The characterisation times printed by the build, and
+       ``tests/test_characterise.py``, which compares one grid point of
+       ``uplatile__inv_2`` with a plain ngspice deck.
+     - Done for the row cells and the logic tiles. On 2 cores the ten row
+       cells took 925 s before the change, at commit e581f57, and 188 s
+       after it, with the characteriser of commit a5dae3a (core time
+       1664 s and 375 s), each held to two cores by ``taskset`` while
+       other runs shared the machine. Each logic tile has a grid of 5 by 5 over the
+       slews and loads that the macro gives it. The macro's own tables
+       come with the macro (``scope:macro:uplatile_pla_wake_4x6x3``).
    * - DR-22
      - ``signoff extract`` takes only cells of the configuration or of the
        kit, so the synthesised kit version of the personality has no

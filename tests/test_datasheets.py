@@ -1,7 +1,9 @@
 """Datasheet tests"""
 
+import copy
 import json
 
+import klayout.db as db
 import pytest
 
 from uplatile import datasheets
@@ -66,3 +68,220 @@ def test_missing_kit_lef_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
     with pytest.raises(datasheets.DatasheetError, match="no such file"):
         datasheets.kit_areas()
+
+
+def test_row_page_gives_each_arc_once(tmp_path, monkeypatch):
+    print("writing the nand2b_1 datasheet, whose output has two arcs")
+    rows = {"generator": LEAKAGE["generator"], "commit": "0000000", "dirty": False, "floor_w": 1e-15,
+            "corners": [{"corner": corner, "rows": [
+                {"cell": "uplatile__nand2b_1", "kit": "sky130_fd_sc_hd__nand2b_1", "when": "", "ours_w": 1e-12, "kit_w": 1e-12,
+                 "liberty_w": 1e-12, "ratio": 1.0}]} for corner in ("tt", "ss")]}
+    path = tmp_path / "leakage.json"
+    path.write_text(json.dumps(rows))
+    monkeypatch.setattr(datasheets, "LEAKAGE", path)
+    text = datasheets.page("uplatile__nand2b_1", datasheets.libraries(), datasheets.leakage_rows(),
+                           datasheets.kit_areas(), "0000000", False)
+    for arc in ("A_N to Y", "B to Y"):
+        for corner in ("tt", "ss"):
+            assert text.count(f"| {arc} | {corner} |") == 1
+
+
+# PLA logic tiles: kit cell, sites, width and the middle of the grid in ps and fF
+TILES = {
+    "uplatile_pla__input_driver": ("sky130_fd_sc_hd__dlxbn_1", 12, "5.52", "100 ps", "8 fF", "LIT_T", "D"),
+    "uplatile_pla__output_inverter_1": ("sky130_fd_sc_hd__inv_1", 4, "1.84", "130 ps", "5 fF", "Y", "A"),
+    "uplatile_pla__clock_driver_3": ("sky130_fd_sc_hd__buf_4", 7, "3.22", "100 ps", "17 fF", "Y", "A"),
+    "uplatile_pla__delay_stage": ("sky130_fd_sc_hd__and2_1", 6, "2.76", "80 ps", "3.2 fF", "Y", "A"),
+    "uplatile_pla__delay_and": ("sky130_fd_sc_hd__and2_2", 7, "3.22", "80 ps", "11 fF", "Y", "A"),
+}
+CELL = "uplatile_pla__delay_stage"
+LATCH = "uplatile_pla__input_driver"
+
+
+@pytest.fixture(scope="module")
+def read():
+    return datasheets.libraries()
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return datasheets.kit_sizes()
+
+
+def liberty_cell(libraries, corner, name):
+    return libraries[corner][1].one("cell", name)
+
+
+def timing(cell, pin, related, kind):
+    return next(group for group in cell.one("pin", pin).find("timing")
+                if group.attributes["related_pin"] == related and group.attributes.get("timing_type") == kind)
+
+
+@pytest.mark.parametrize("name", list(TILES))
+def test_tile_page(read, kit, name):
+    print(f"writing the datasheet of {name} from the committed Liberty and build/gds")
+    kit_cell, sites, width, slew, load, output, related = TILES[name]
+    text = datasheets.tile_page(name, read, kit, "0000000", False)
+
+    # Sites from the 2.72 um height, beside the kit cell
+    area = liberty_cell(read, "tt", name).number("area")
+    assert f"| {name} | {sites} | {width} | 2.72 | {area:.4f} |" in text
+    kit_width, kit_height = kit[kit_cell]
+    assert f"| {kit_cell} | | {kit_width:.2f} | {kit_height:.2f} | {kit_width * kit_height:.4f} |" in text
+
+    # Delay at the middle of the tile's grid, not at the row cells' point
+    assert f"an input slew of {slew} and a load of {load}" in text
+    for corner in ("tt", "ss"):
+        table = timing(liberty_cell(read, corner, name), output, related, "combinational").one("cell_rise").table()[2]
+        assert f"| {related} to {output} | {corner} | {table[2][2] * 1000:.1f} |" in text
+
+    # A part of the macro, supplied by VPWR and VGND only
+    assert "not a cell for synthesis" in text and "cell not to use" in text
+    assert "| VPWR | power |" in text and "| VGND | ground |" in text
+    assert "| VPB |" not in text and "| VNB |" not in text
+    assert f"![{name} layout](../images/{name}.png)" in text
+    assert "gives no leakage ratio to the kit" in text and "sky130_fd_sc_hd in the macro's own study" in text
+
+
+def test_latch_page(read, kit):
+    print(f"writing the datasheet of {LATCH}, a latch with setup, hold and pulse width")
+    text = datasheets.tile_page(LATCH, read, kit, "0000000", False)
+    assert "The latch is transparent while CLK is low, so LIT_T = D and LIT_C = !D. While CLK is high it holds" in text
+    assert "| CLK falling to LIT_T | tt |" in text
+
+    # Constraints at the middle of the 3 by 3 grid, at each corner
+    assert "bisection search on the extracted netlist" in text and "30% short of it" in text
+    cells = [liberty_cell(read, corner, LATCH) for corner in ("tt", "ss")]
+    for row, kind, constraint in (("Setup of D rising before CLK rises", "setup_rising", "rise_constraint"),
+                                  ("Hold of D falling after CLK rises", "hold_rising", "fall_constraint")):
+        values = [timing(cell, "D", "CLK", kind).one(constraint).table()[2][1][1] for cell in cells]
+        assert f"| {row} | {values[0] * 1000:.1f} | {values[1] * 1000:.1f} |" in text
+    assert "| Minimum CLK low width |" in text
+    assert "| !D&!CLK&!LIT_T |" in text
+
+
+def test_missing_liberty_cell_fails(read, kit):
+    print(f"writing the datasheet of {CELL} from an ss Liberty without it")
+    changed = copy.deepcopy(read)
+    library = changed["ss"][1]
+    library.groups = [group for group in library.groups if group.names != [CELL]]
+    with pytest.raises(datasheets.DatasheetError, match=f"uplatile__ss_100C_1v60.lib: no cell {CELL}"):
+        datasheets.tile_page(CELL, changed, kit, "0000000", False)
+
+
+def test_garbled_delay_table_fails(read, kit):
+    print(f"writing the datasheet of {CELL} with a word in a delay table")
+    changed = copy.deepcopy(read)
+    table = timing(liberty_cell(changed, "tt", CELL), "Y", "A", "combinational").one("cell_rise")
+    table.complex["values"][2] = "0.1, 0.2, fast, 0.4, 0.5"
+    with pytest.raises(datasheets.reader.LibertyError, match="fast' is not a number"):
+        datasheets.tile_page(CELL, changed, kit, "0000000", False)
+
+
+def test_short_delay_table_fails(read, kit):
+    print(f"writing the datasheet of {CELL} with a delay table one row short")
+    changed = copy.deepcopy(read)
+    table = timing(liberty_cell(changed, "ss", CELL), "Y", "CLK", "combinational").one("fall_transition")
+    table.complex["values"] = table.complex["values"][:-1]
+    with pytest.raises(datasheets.reader.LibertyError, match="values do not fit the indices"):
+        datasheets.tile_page(CELL, changed, kit, "0000000", False)
+
+
+def test_table_on_another_grid_fails(read, kit):
+    print(f"writing the datasheet of {CELL} with one delay table on other loads")
+    changed = copy.deepcopy(read)
+    table = timing(liberty_cell(changed, "tt", CELL), "Y", "A", "combinational").one("cell_fall")
+    table.complex["index_2"] = ["0.001, 0.0018, 0.0032, 0.0056, 0.02"]
+    with pytest.raises(datasheets.DatasheetError, match="take 2 different grids"):
+        datasheets.tile_page(CELL, changed, kit, "0000000", False)
+
+
+def test_grid_unlike_the_tiles_grid_fails(read, kit, monkeypatch):
+    print(f"writing the datasheet of {CELL} with uplatile.tiles.GRIDS giving other loads")
+    grids = copy.deepcopy(datasheets.tiles.GRIDS)
+    grids[CELL]["loads_pf"] = (0.001, 0.0018, 0.0032, 0.0056, 0.02)
+    monkeypatch.setattr(datasheets.tiles, "GRIDS", grids)
+    with pytest.raises(datasheets.DatasheetError, match="not the grid of uplatile.tiles.GRIDS"):
+        datasheets.tile_page(CELL, read, kit, "0000000", False)
+
+
+def test_latch_without_setup_fails(read, kit):
+    print(f"writing the datasheet of {LATCH} with no setup table on D")
+    changed = copy.deepcopy(read)
+    pin = liberty_cell(changed, "tt", LATCH).one("pin", "D")
+    pin.groups = [group for group in pin.groups if group.attributes.get("timing_type") != "setup_rising"]
+    with pytest.raises(datasheets.DatasheetError, match="has a latch but no setup table"):
+        datasheets.tile_page(LATCH, changed, kit, "0000000", False)
+
+
+def test_garbled_pulse_width_fails(read, kit):
+    print(f"writing the datasheet of {LATCH} with a pulse width table of two values for three slews")
+    changed = copy.deepcopy(read)
+    table = timing(liberty_cell(changed, "ss", LATCH), "CLK", "CLK", "min_pulse_width").one("fall_constraint")
+    table.complex["values"] = ["0.2, 0.3"]
+    with pytest.raises(datasheets.DatasheetError, match="2 values for 3 indices"):
+        datasheets.tile_page(LATCH, changed, kit, "0000000", False)
+
+
+def test_missing_leakage_state_fails(read, kit):
+    print(f"writing the datasheet of {CELL} with the ss Liberty missing the leakage of A&CLK")
+    changed = copy.deepcopy(read)
+    cell = liberty_cell(changed, "ss", CELL)
+    cell.groups = [group for group in cell.groups if group.attributes.get("when") != "A&CLK"]
+    with pytest.raises(datasheets.DatasheetError, match="has no leakage for A&CLK"):
+        datasheets.tile_page(CELL, changed, kit, "0000000", False)
+
+
+def test_unknown_leakage_unit_fails(read, kit):
+    print(f"writing the datasheet of {CELL} with a leakage unit that is no power")
+    changed = copy.deepcopy(read)
+    changed["tt"][1].attributes["leakage_power_unit"] = "1nJ"
+    with pytest.raises(datasheets.DatasheetError, match="leakage_power_unit '1nJ' is not a power"):
+        datasheets.tile_page(CELL, changed, kit, "0000000", False)
+
+
+def test_kit_cell_missing_from_lef_fails(read, kit):
+    print(f"writing the datasheet of {CELL} with sky130_fd_sc_hd__and2_1 missing from the kit's sizes")
+    sizes = {name: size for name, size in kit.items() if name != "sky130_fd_sc_hd__and2_1"}
+    with pytest.raises(datasheets.DatasheetError, match="no MACRO sky130_fd_sc_hd__and2_1"):
+        datasheets.tile_page(CELL, read, sizes, "0000000", False)
+
+
+def test_missing_tile_gds_fails(read, kit, tmp_path, monkeypatch):
+    print(f"writing the datasheet of {CELL} with an empty GDS folder")
+    monkeypatch.setattr(datasheets, "GDS", tmp_path)
+    with pytest.raises(datasheets.pictures.PictureError, match=f"{CELL}.gds: no such file"):
+        datasheets.tile_page(CELL, read, kit, "0000000", False)
+
+
+def outline_gds(folder, width):
+    """A GDS of the tile that draws only its boundary, width by 2.72 um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CELL)
+    top.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, width, 2.72))
+    layout.write(str(folder / f"{CELL}.gds"))
+
+
+@pytest.mark.parametrize("off, fails", [(1.1e-4, True), (-1.1e-4, True), (0.9e-4, False), (-0.9e-4, False)])
+def test_area_against_outline(read, kit, off, fails):
+    print(f"writing the datasheet of {CELL} with the ss Liberty's area {off:+g} um2 from its outline")
+    changed = copy.deepcopy(read)
+    cell = liberty_cell(changed, "ss", CELL)
+    cell.attributes["area"] = f"{2.76 * 2.72 + off:.6f}"
+    if fails:
+        with pytest.raises(datasheets.DatasheetError, match="but its boundary in"):
+            datasheets.tile_page(CELL, changed, kit, "0000000", False)
+    else:
+        assert "| uplatile_pla__delay_stage | 6 | 2.76 | 2.72 |" in datasheets.tile_page(CELL, changed, kit, "0000000", False)
+
+
+def test_width_off_the_sites_fails(read, kit, tmp_path, monkeypatch):
+    print(f"writing the datasheet of {CELL} from a boundary 2.78 um wide")
+    outline_gds(tmp_path, 2.78)
+    monkeypatch.setattr(datasheets, "GDS", tmp_path)
+    changed = copy.deepcopy(read)
+    for corner in ("tt", "ss"):
+        liberty_cell(changed, corner, CELL).attributes["area"] = f"{2.78 * 2.72:.6f}"
+    with pytest.raises(datasheets.DatasheetError, match="2.78 um wide, not a whole number of 0.46 um sites"):
+        datasheets.tile_page(CELL, changed, kit, "0000000", False)

@@ -9,7 +9,7 @@ import klayout.lay as lay
 import numpy
 import pytest
 
-from uplatile import pictures
+from uplatile import pictures, tiles
 
 CELL = "uplatile__inv_2"
 GDS = pictures.GDS / f"{CELL}.gds"
@@ -155,3 +155,72 @@ def test_row_window_of_garbled_gds_fails(tmp_path):
     path.write_bytes(b"not a layout")
     with pytest.raises(pictures.PictureError, match="can't read it"):
         pictures.row_window(path)
+
+
+# PLA logic tiles
+
+TILE = "uplatile_pla__input_driver"
+
+
+@pytest.fixture
+def tile_gds():
+    path = pictures.GDS / f"{TILE}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path}: no such file; run make gds")
+    return path
+
+
+def test_tile_layers_shown(tile_gds):
+    print(f"drawing {TILE} with the row cells' layers and with the tiles' layers")
+    properties = pictures.layer_properties()
+    drawn = pictures.drawn(tile_gds, pictures.TILE_LAYERS, properties, cell=TILE)
+    print(f"drawn layers: {', '.join(drawn)}")
+    assert "via.drawing" in drawn and "met2.drawing" in drawn
+
+    # The met2 pins and via change the picture
+    tile = pictures.render(tile_gds, pictures.TILE_LAYERS, properties, cell=TILE, height=pictures.CELL_HEIGHT)
+    cell = pictures.render(tile_gds, pictures.CELL_LAYERS, properties, cell=TILE, height=pictures.CELL_HEIGHT)
+    assert (tile.width(), tile.height()) == (cell.width(), cell.height())
+    assert tile.to_bytes() != cell.to_bytes()
+
+
+def test_tile_without_met2_draws_none():
+    name = "uplatile_pla__delay_stage"
+    path = pictures.GDS / f"{name}.gds"
+    print(f"listing the drawn layers of {name}, which routes on met1 only")
+    drawn = pictures.drawn(path, pictures.TILE_LAYERS, pictures.layer_properties(), cell=name)
+    print(f"drawn layers: {', '.join(drawn)}")
+    assert "met1.drawing" in drawn
+    assert "via.drawing" not in drawn and "met2.drawing" not in drawn
+
+
+def test_tile_boundary(tile_gds):
+    print(f"reading the boundary of {TILE}")
+    box = pictures.boundary(tile_gds, pictures.layer_properties(), cell=TILE)
+    print(f"{box.width():g} by {box.height():g} um")
+    assert (box.width(), box.height()) == (pytest.approx(5.52), pytest.approx(2.72))
+
+
+def test_missing_boundary_fails(tmp_path):
+    print("reading the boundary of a cell that draws met1 only")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("nokit__inv_1")
+    top.shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, 1.38, 2.72))
+    path = tmp_path / "nokit__inv_1.gds"
+    layout.write(str(path))
+    with pytest.raises(pictures.PictureError, match="nokit__inv_1 has no prBoundary.boundary"):
+        pictures.boundary(path, pictures.layer_properties(), cell="nokit__inv_1")
+
+
+def test_script_draws_every_tile(tmp_path):
+    print(f"running the script into {tmp_path}")
+    assert pictures.main(["--to", str(tmp_path)]) == 0
+    for name in tiles.GENERATORS:
+        target = tmp_path / f"{name}.png"
+        data = target.read_bytes()
+        read = lay.PixelBuffer.read_png(str(target))
+        colours = numpy.unique(numpy.frombuffer(read.to_bytes(), dtype=numpy.uint32))
+        print(f"{name}: {read.width()} by {read.height()} px, {len(data)} bytes, {len(colours)} colours")
+        assert f"from build/gds/{name}.gds".encode() in data
+        assert read.height() == pictures.CELL_HEIGHT and len(colours) > 1

@@ -1,20 +1,23 @@
 """Cell datasheets"""
 
 import json
+import math
 import os
 import re
 import sys
 from pathlib import Path
 
-from uplatile import cells, pictures, template
+from uplatile import cells, pictures, template, tiles
 from uplatile.characterise import corners, job, reader
-from uplatile.revision import revision
+from uplatile.revision import relative, revision
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "python -m uplatile.datasheets"
 FOLDER = ROOT / "doc" / "datasheets"
 LEAKAGE = ROOT / "build" / "leakage" / "leakage.json"
 IMAGES = ROOT / "doc" / "images"
+GDS = pictures.GDS
+KIT_LEF = "sky130_fd_sc_hd.lef"
 
 # Kit cell beside each of ours
 KIT = {
@@ -45,20 +48,66 @@ PURPOSE = {
 }
 
 
+# Kit cell beside each PLA logic tile, and what makes it the nearest
+TILE_KIT = {
+    "uplatile_pla__input_driver": ("sky130_fd_sc_hd__dlxbn_1", "the kit's latch with Q and Q_N and an active-low gate"),
+    "uplatile_pla__output_inverter_1": ("sky130_fd_sc_hd__inv_1", "the kit's inverter of drive strength 1"),
+    "uplatile_pla__clock_driver_3": ("sky130_fd_sc_hd__buf_4", "the kit's buffer of drive strength 4"),
+    "uplatile_pla__delay_stage": ("sky130_fd_sc_hd__and2_1", "the kit's two-input AND of drive strength 1"),
+    "uplatile_pla__delay_and": ("sky130_fd_sc_hd__and2_2", "the kit's two-input AND of drive strength 2"),
+}
+
+# What each tile does in the macro, in a sentence
+TILE_PURPOSE = {
+    "uplatile_pla__input_driver": "holds a macro input on D in a latch that is transparent while CLK is low, and drives the "
+                                  "true and complement literal lines of the AND plane on LIT_T and LIT_C.",
+    "uplatile_pla__output_inverter_1": "drives a macro output on Y with the complement of its OR line on A, "
+                                       "through an inverter of one finger.",
+    "uplatile_pla__clock_driver_3": "buffers the macro clock on A into clk_and on Y, the clock of the AND plane, "
+                                    "through the unit inverter and an inverter of three fingers.",
+    "uplatile_pla__delay_stage": "is one stage of the delay chain that delays the rising edge of clk_or. "
+                                 "It drives Y with A & CLK through a NAND of A and CLK and the unit inverter.",
+    "uplatile_pla__delay_and": "is the last stage of the delay chain, the AND with CLK that drives clk_or, the clock of the OR plane. "
+                               "It drives Y with A & CLK through a NAND of A and CLK and an inverter of several fingers.",
+}
+
+# Delay and slew tables of an arc, with their column headings
+ARC_TABLES = (("cell_rise", "Rise delay (ps)"), ("cell_fall", "Fall delay (ps)"),
+              ("rise_transition", "Rise slew (ps)"), ("fall_transition", "Fall slew (ps)"))
+
+# Constraints read from a latch's input pins, and the pulse width of its clock
+SETUP_HOLD = {"setup_rising": ("Setup", "before", "rises"), "setup_falling": ("Setup", "before", "falls"),
+              "hold_rising": ("Hold", "after", "rises"), "hold_falling": ("Hold", "after", "falls")}
+PULSE = "min_pulse_width"
+
+# Supplies by their Liberty pg_type
+SUPPLY_KINDS = {"primary_power": "power", "primary_ground": "ground"}
+
+# Leakage units of Liberty, in W
+POWER_UNITS = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
+
+# The Liberty's area may differ from the outline's by this much in um2, which covers its printed digits.
+AREA_TOLERANCE_UM2 = 1e-4
+
+
 class DatasheetError(RuntimeError):
     """A source that a datasheet needs and can't read."""
 
 
-def kit_areas():
-    """Area in um2 of every kit cell, from the kit's LEF."""
-    path = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+def kit_sizes():
+    """(width, height) in um of every kit cell, from the kit's LEF."""
+    path = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / KIT_LEF
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
-    areas = {}
+    sizes = {}
     for match in re.finditer(r"^MACRO (\S+)\n(?:.*\n)*?\s+SIZE ([0-9.]+) BY ([0-9.]+) ;", path.read_text(), re.M):
-        areas[match.group(1)] = float(match.group(2)) * float(match.group(3))
-    return areas
+        sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    return sizes
 
+
+def kit_areas():
+    """Area in um2 of every kit cell, from the kit's LEF."""
+    return {name: width * height for name, (width, height) in kit_sizes().items()}
 
 
 def libraries():
@@ -145,7 +194,7 @@ def page(name, libraries, leakage, kit_area, commit, dirty):
                   f"Delays and slews are read from the Liberty tables at an input slew of {slew * 1000:.1f} ps and a load of {load * 1000:.2f} fF. "
                   "Delay is measured from 50% to 50% of the supply and slew from 20% to 80%.", "",
                   "| Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |", "|---|---|---:|---:|---:|---:|"]
-        for pin, _ in arcs:
+        for pin in outputs:
             for corner, (_, library) in libraries.items():
                 for timing in library.one("cell", name).one("pin", pin.names[0]).find("timing"):
                     figures = [timing.one(kind).table()[2][row][column] * 1000 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
@@ -171,15 +220,377 @@ def page(name, libraries, leakage, kit_area, commit, dirty):
     return "\n".join(lines) + "\n"
 
 
+def either(words):
+    """Words joined as 'a, b or c'."""
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " or " + words[-1]
+
+
+def described_numbers(words):
+    """Numbers in words, as '1, 2 and 3'."""
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def picoseconds(value_ns):
+    return f"{value_ns * 1000:.4g}"
+
+
+def femtofarads(value_pf):
+    return f"{value_pf * 1000:.4g}"
+
+
+def same(found, expected):
+    return len(found) == len(expected) and all(math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-12) for a, b in zip(found, expected))
+
+
+def liberty_cells(libraries, name):
+    """The cell's group in the Liberty of each corner, by corner."""
+    found = {}
+    for corner, (setting, library) in libraries.items():
+        matches = library.find("cell", name)
+        if not matches:
+            raise DatasheetError(f"views/lib/{setting.library}.lib: no cell {name}; run make views")
+        if len(matches) > 1:
+            raise DatasheetError(f"views/lib/{setting.library}.lib: {len(matches)} cells {name}, not one")
+        found[corner] = matches[0]
+    return found
+
+
+def leakage_unit(library, where):
+    """The library's leakage unit in W, refusing time and capacitance units other than the ns and pF that the page takes."""
+    if library.attributes.get("time_unit") != "1ns":
+        raise DatasheetError(f"{where}: time_unit is {library.attributes.get('time_unit')!r}, not 1ns")
+    if library.complex.get("capacitive_load_unit") != ["1", "pf"]:
+        raise DatasheetError(f"{where}: capacitive_load_unit is {library.complex.get('capacitive_load_unit')!r}, not 1 pf")
+    match = re.fullmatch(r"([0-9.]+)\s*(pW|nW|uW|mW|W)", library.attributes.get("leakage_power_unit", ""))
+    if not match:
+        raise DatasheetError(f"{where}: leakage_power_unit {library.attributes.get('leakage_power_unit')!r} is not a power")
+    return float(match.group(1)) * POWER_UNITS[match.group(2)]
+
+
+def grid(name, cell, where):
+    """(slews in ns, loads in pF) that every delay table of the tile takes, which must be the grid of uplatile.tiles.GRIDS."""
+    found = set()
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            for kind, _ in ARC_TABLES:
+                for table in timing.find(kind):
+                    index_1, index_2, _ = table.table()
+                    found.add((tuple(index_1), tuple(index_2)))
+    if not found:
+        raise DatasheetError(f"{where}: {name} has no delay table")
+    if len(found) > 1:
+        raise DatasheetError(f"{where}: the delay tables of {name} take {len(found)} different grids, not one")
+    slews, loads = found.pop()
+    expected = tiles.GRIDS[name]
+    if not same(slews, expected["slews_ns"]) or not same(loads, expected["loads_pf"]):
+        raise DatasheetError(f"{where}: {name} has slews {slews} ns and loads {loads} pF, not the grid of uplatile.tiles.GRIDS; "
+                             "run make views")
+    return slews, loads
+
+
+def arcs(cell, where):
+    """The delay arcs of the cell's outputs, by (output, related pin, timing type)."""
+    found = {}
+    for pin in cell.find("pin"):
+        if pin.attributes.get("direction") != "output":
+            continue
+        for timing in pin.find("timing"):
+            key = (pin.names[0], timing.attributes.get("related_pin"), timing.attributes.get("timing_type", "combinational"))
+            if key[1] is None:
+                raise DatasheetError(f"{where}: an arc of {cell.names[0]} to {key[0]} has no related_pin")
+            if key in found:
+                raise DatasheetError(f"{where}: {cell.names[0]} gives the arc from {key[1]} to {key[0]} twice")
+            found[key] = timing
+    return found
+
+
+def arc_name(key, where):
+    output, related, kind = key
+    if kind == "combinational":
+        return f"{related} to {output}"
+    if kind in ("rising_edge", "falling_edge"):
+        return f"{related} {kind.split('_')[0]} to {output}"
+    raise DatasheetError(f"{where}: the arc from {related} to {output} has timing_type {kind}, which the page can't name")
+
+
+def constraints(cell):
+    """Setup, hold and pulse width tables of the cell, by (pin, related pin, timing type, constraint)."""
+    found = {}
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            kind = timing.attributes.get("timing_type")
+            if kind in SETUP_HOLD or kind == PULSE:
+                for constraint in ("rise_constraint", "fall_constraint"):
+                    for table in timing.find(constraint):
+                        found[(pin.names[0], timing.attributes.get("related_pin"), kind, constraint)] = table
+    return found
+
+
+def constraint_name(key):
+    pin, related, kind, constraint = key
+    if kind == PULSE:
+        return f"Minimum {pin} {'high' if constraint == 'rise_constraint' else 'low'} width"
+    what, order, edge = SETUP_HOLD[kind]
+    return f"{what} of {pin} {'rising' if constraint == 'rise_constraint' else 'falling'} {order} {related} {edge}"
+
+
+def middle(table, where):
+    """(index_1, index_2, value) of a table at the middle of its grid; index_2 is empty for a table of one index."""
+    if "index_2" in table.complex:
+        index_1, index_2, rows = table.table()
+        return tuple(index_1), tuple(index_2), rows[len(index_1) // 2][len(index_2) // 2]
+
+    # Read a table of one index here, because reader.table takes such a table as one value a row.
+    place = f"{where}, {table.kind} {' '.join(table.names)}"
+    if not table.complex.get("index_1") or not table.complex.get("values"):
+        raise DatasheetError(f"{place}: not a table")
+    index_1 = [reader.finite(value, place) for value in table.complex["index_1"][0].split(",")]
+    values = [reader.finite(value, place) for row in table.complex["values"] for value in row.split(",")]
+    if len(values) != len(index_1):
+        raise DatasheetError(f"{place}: {len(values)} values for {len(index_1)} indices")
+    return tuple(index_1), (), values[len(index_1) // 2]
+
+
+def latch_of(cell, where):
+    """(clock, level at which the latch is transparent, data pin, expression of each stored name) of the cell's latch."""
+    latch = cell.one("latch")
+    data, enable = latch.attributes.get("data_in"), latch.attributes.get("enable", "")
+    match = re.fullmatch(r"(!?)(\w+)", enable)
+    if not data or not match or len(latch.names) != 2:
+        raise DatasheetError(f"{where}: the latch of {cell.names[0]} is not a pair of stored names with a data_in and an enable "
+                             "of one pin")
+    return match.group(2), "low" if match.group(1) else "high", data, {latch.names[0]: data, latch.names[1]: f"!{data}"}
+
+
+def leakage_states(cell, unit, where):
+    """Leakage in W by the Liberty's `when`, and the cell_leakage_power in W."""
+    states = {}
+    for group in cell.find("leakage_power"):
+        when = group.attributes.get("when")
+        if not when:
+            raise DatasheetError(f"{where}: a leakage_power of {cell.names[0]} has no when")
+        if when in states:
+            raise DatasheetError(f"{where}: {cell.names[0]} gives the leakage of {when} twice")
+        states[when] = group.number("value") * unit
+    if not states:
+        raise DatasheetError(f"{where}: {cell.names[0]} has no leakage_power")
+    return states, cell.number("cell_leakage_power") * unit
+
+
+def tile_page(name, libraries, kit_size, commit, dirty):
+    """The datasheet of one PLA logic tile."""
+    if name not in TILE_KIT or name not in TILE_PURPOSE or name not in tiles.GRIDS:
+        raise DatasheetError(f"{name}: uplatile.datasheets gives no kit cell or purpose, or uplatile.tiles no grid, for the tile")
+    kit, kinship = TILE_KIT[name]
+    setup = template.load()
+    found = liberty_cells(libraries, name)
+    places = {corner: f"views/lib/{setting.library}.lib" for corner, (setting, _) in libraries.items()}
+    first = next(iter(found))
+    cell, place = found[first], places[first]
+    lines = [f"<!-- Generated by {GENERATOR} on commit {commit}{' with uncommitted changes' if dirty else ''} "
+             f"from views/lib, build/gds, doc/images and the kit's LEF; do not edit. -->", "",
+             f"# {name}", "",
+             f"{name} {TILE_PURPOSE[name]}", "",
+             f"{name} is a part of the PLA macro, not a cell for synthesis. The block flow lists every uplatile_pla__ tile "
+             "as a cell not to use, so that synthesis and the resizer never place one in the rows.", ""]
+
+    # Layout picture and outline
+    gds = GDS / f"{name}.gds"
+    picture = IMAGES / f"{name}.png"
+    if not picture.is_file():
+        raise DatasheetError(f"{picture}: no such file; run {pictures.GENERATOR}")
+    properties = pictures.layer_properties()
+    shown = pictures.drawn(gds, pictures.TILE_LAYERS, properties, cell=name)
+    outline = pictures.boundary(gds, properties, cell=name)
+    lines += ["## Layout", "",
+              f"![{name} layout](../images/{name}.png)", "",
+              f"The picture shows {pictures.described(shown)} in the kit's KLayout colours, "
+              f"and `{pictures.GENERATOR}` draws it from `{relative(gds)}`."]
+    absent = [layer.split(".")[0] for layer in pictures.TILE_LAYERS if layer not in shown]
+    if absent:
+        lines[-1] += f" The tile draws no {either(absent)}."
+    lines.append("")
+
+    # Function
+    outputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output"]
+    latch = latch_of(cell, place) if cell.find("latch") else None
+    lines += ["## Function", ""]
+    if latch:
+        clock, level, data, stored = latch
+        other = "high" if level == "low" else "low"
+        closing = "rose" if level == "low" else "fell"
+        for pin in outputs:
+            if pin.attributes.get("function") not in stored:
+                raise DatasheetError(f"{place}: {name} output {pin.names[0]} has function {pin.attributes.get('function')!r}, "
+                                     "which is not a value of its latch")
+        equations = " and ".join(f"{pin.names[0]} = {stored[pin.attributes['function']]}" for pin in outputs)
+        lines += [f"The latch is transparent while {clock} is {level}, so {equations}. While {clock} is {other} it holds "
+                  f"the value that {data} had when {clock} {closing}, and so do the outputs.", "",
+                  f"| Output | Liberty function | While {clock} is {level} | While {clock} is {other} |", "|---|---|---|---|"]
+        lines += [f"| {pin.names[0]} | {pin.attributes['function']} | {stored[pin.attributes['function']]} | holds |" for pin in outputs]
+    else:
+        lines += ["| Output | Function |", "|---|---|"]
+        lines += [f"| {pin.names[0]} | {pin.attributes.get('function', '')} |" for pin in outputs]
+    lines.append("")
+
+    # Pins and supplies
+    lines += ["## Pins", "", "| Pin | Direction | " + " | ".join(f"Capacitance at {corner} (fF)" for corner in found) + " |",
+              "|---|---|" + "---:|" * len(found)]
+    for pin in cell.find("pin"):
+        capacitances = []
+        for corner, here in found.items():
+            own = here.one("pin", pin.names[0])
+            capacitances.append(f"{own.number('capacitance') * 1000:.2f}" if pin.attributes.get("direction") == "input" else "")
+        lines.append(f"| {pin.names[0]} | {pin.attributes.get('direction')} | " + " | ".join(capacitances) + " |")
+    supplies = []
+    for supply in cell.find("pg_pin"):
+        kind = SUPPLY_KINDS.get(supply.attributes.get("pg_type"))
+        if kind is None:
+            raise DatasheetError(f"{place}: {name} supply {supply.names[0]} has pg_type {supply.attributes.get('pg_type')!r}, "
+                                 "not primary_power or primary_ground")
+        supplies.append((list(SUPPLY_KINDS.values()).index(kind), supply.names[0], kind))
+    lines += [f"| {supply} | {kind} | " + " | ".join("" for _ in found) + " |" for _, supply, kind in sorted(supplies)]
+    lines += ["", "The tile ties its own wells in a tap column at its left edge, so it has no VPB or VNB pin.", ""]
+
+    # Area beside the kit
+    width, height = outline.width(), outline.height()
+    if not template.whole(width, setup.site_width):
+        raise DatasheetError(f"{gds}: {name} is {width:g} um wide, not a whole number of {setup.site_width:g} um sites")
+    sites = round(width / setup.site_width)
+    for corner, here in found.items():
+        area = here.number("area")
+        if abs(area - width * height) > AREA_TOLERANCE_UM2:
+            raise DatasheetError(f"{places[corner]}: {name} has area {area:g} um2, but its boundary in {gds} is {width:g} by "
+                                 f"{height:g} um")
+    if kit not in kit_size:
+        raise DatasheetError(f"{KIT_LEF}: no MACRO {kit}")
+    kit_width, kit_height = kit_size[kit]
+    lines += ["## Area", "",
+              f"The tile's width and height are those of its boundary in `{relative(gds)}`, and its area is the Liberty's. "
+              f"It is {height:g} um high, not the {setup.height:g} um of a row, so its sites are counted from its width "
+              f"in sites of {setup.site_width:g} um.", "",
+              "| Cell | Sites | Width (um) | Height (um) | Area (um2) |", "|---|---:|---:|---:|---:|",
+              f"| {name} | {sites} | {width:.2f} | {height:.2f} | {cell.number('area'):.4f} |",
+              f"| {kit} | | {kit_width:.2f} | {kit_height:.2f} | {kit_width * kit_height:.4f} |", "",
+              f"The nearest kit cell is {kit}, {kinship}, and its size is from the kit's LEF `{KIT_LEF}`. The tile ties its own "
+              "wells, while a kit cell leaves that to the tap cells of its row, so the tile's area includes its well ties.", ""]
+
+    # Delay and slew at the middle of the tile's grid
+    slews, loads = grid(name, cell, place)
+    for corner, here in found.items():
+        if grid(name, here, places[corner]) != (slews, loads):
+            raise DatasheetError(f"{places[corner]}: {name} takes another grid than in {place}")
+    row, column = len(slews) // 2, len(loads) // 2
+    by_corner = {corner: arcs(here, places[corner]) for corner, here in found.items()}
+    lines += ["## Timing", "",
+              f"Delays and slews are read from the Liberty tables at the middle of the tile's grid, an input slew of "
+              f"{picoseconds(slews[row])} ps and a load of {femtofarads(loads[column])} fF, which the tile's timed Verilog also takes. "
+              "Delay is measured from 50% to 50% of the supply and slew from 20% to 80%.", "",
+              f"The tables span the slews and loads that the macro gives the tile, input slews of "
+              f"{described_numbers([picoseconds(value) for value in slews])} ps by loads of "
+              f"{described_numbers([femtofarads(value) for value in loads])} fF. No other load ever meets the tile, "
+              "so the tables go no further."]
+    if latch:
+        clock, level, data, _ = latch
+        lines += ["", f"{data} to an output is the delay through the open latch, and {clock} {'falling' if level == 'low' else 'rising'} "
+                      f"to an output is the delay from the latch opening onto a new {data}."]
+    lines += ["", "| Arc | Corner | " + " | ".join(heading for _, heading in ARC_TABLES) + " |", "|---|---|" + "---:|" * len(ARC_TABLES)]
+    for key in by_corner[first]:
+        for corner, here in by_corner.items():
+            if key not in here:
+                raise DatasheetError(f"{places[corner]}: {name} has no arc {arc_name(key, place)}")
+            figures = [here[key].one(kind).table()[2][row][column] for kind, _ in ARC_TABLES]
+            lines.append(f"| {arc_name(key, place)} | {corner} | " + " | ".join(f"{value * 1000:.1f}" for value in figures) + " |")
+    lines.append("")
+
+    # Setup, hold and pulse width of a latch
+    if latch:
+        clock, level, data, _ = latch
+        tables = {corner: constraints(here) for corner, here in found.items()}
+        kinds = {key[2] for key in tables[first]}
+        for what, wanted in (("setup", {"setup_rising", "setup_falling"}), ("hold", {"hold_rising", "hold_falling"}),
+                             ("pulse width", {PULSE})):
+            if not kinds & wanted:
+                raise DatasheetError(f"{place}: {name} has a latch but no {what} table")
+        grids = {"setup and hold": set(), "pulse width": set()}
+        rows = []
+        for key in tables[first]:
+            values = []
+            for corner, here in tables.items():
+                if key not in here:
+                    raise DatasheetError(f"{places[corner]}: {name} has no table for {constraint_name(key).lower()}")
+                index_1, index_2, value = middle(here[key], places[corner])
+                grids["pulse width" if key[2] == PULSE else "setup and hold"].add((index_1, index_2))
+                values.append(f"{value * 1000:.1f}")
+            rows.append(f"| {constraint_name(key)} | " + " | ".join(values) + " |")
+        for what, taken in grids.items():
+            if len(taken) != 1:
+                raise DatasheetError(f"{place}: the {what} tables of {name} take {len(taken)} different grids, not one")
+        pairs = {(key[1], key[0]) for key in tables[first] if key[2] != PULSE}
+        if len(pairs) != 1:
+            raise DatasheetError(f"{place}: the setup and hold tables of {name} take {len(pairs)} pairs of pins, not one")
+        (related, constrained), = pairs
+        (index_1, index_2), = grids["setup and hold"]
+        (pulse_index, _), = grids["pulse width"]
+        closing, closes = ("rising", "rises") if level == "low" else ("falling", "falls")
+        text = (f"Setup and hold of {constrained} are taken to {clock} {closing}, when the latch closes. The figures are read "
+                f"from the Liberty at the middle of its {len(index_1)} by {len(index_2)} constraint grid, a {related} slew of "
+                f"{picoseconds(index_1[len(index_1) // 2])} ps and a {constrained} slew of {picoseconds(index_2[len(index_2) // 2])} ps, "
+                f"and the pulse width at a {clock} slew of {picoseconds(pulse_index[len(pulse_index) // 2])} ps.")
+        lines += ["## Setup, hold and pulse width", "",
+                  text + " The characteriser found each figure by a bisection search on the extracted netlist. signoff's arcs "
+                  "check runs the tile at each figure, where it must work, and 30% short of it, where it must be disturbed. "
+                  f"A negative hold means that {constrained} may change that long before {clock} {closes}.", ""]
+        if not any(key[2] == PULSE and key[3] == ("rise_constraint" if level == "low" else "fall_constraint") for key in tables[first]):
+            other = "high" if level == "low" else "low"
+            lines += [f"The Liberty gives no minimum {clock} {other} width, because a short {clock} {other} pulse does not disturb "
+                      "the open latch, as the characteriser checks.", ""]
+        lines += ["| Constraint | " + " | ".join(f"{corner} (ps)" for corner in found) + " |", "|---|" + "---:|" * len(found)]
+        lines += rows
+        lines.append("")
+
+    # Leakage per state
+    states = {}
+    for corner, (setting, library) in libraries.items():
+        states[corner] = leakage_states(found[corner], leakage_unit(library, places[corner]), places[corner])
+    lines += ["## Leakage", "",
+              "Figures are the Liberty's leakage in each state that its `when` names, in pW. The last row is the Liberty's "
+              "cell_leakage_power, which a tool takes where no state applies.", "",
+              "| State | " + " | ".join(f"{corner} (pW)" for corner in found) + " |", "|---|" + "---:|" * len(found)]
+    for when in states[first][0]:
+        values = []
+        for corner, (by_when, _) in states.items():
+            if when not in by_when:
+                raise DatasheetError(f"{places[corner]}: {name} has no leakage for {when}")
+            values.append(picowatts(by_when[when]))
+        lines.append(f"| {when} | " + " | ".join(values) + " |")
+    lines += ["| cell_leakage_power | " + " | ".join(picowatts(total) for _, total in states.values()) + " |", "",
+              "The leakage bench, `python -m uplatile.leakage`, measures the row cells and their kit counterparts but not the "
+              "tiles or theirs, so this page gives no leakage ratio to the kit. The macro's sleep leakage is set beside the "
+              "same personality built from sky130_fd_sc_hd in the macro's own study, which [the PLA macro guide](../pla.md) "
+              "describes.", ""]
+
+    # Corners
+    lines += ["## Corners", "", "| Corner | Process | Supply (V) | Temperature (C) | Liberty |", "|---|---|---:|---:|---|"]
+    for corner, (setting, _) in libraries.items():
+        lines.append(f"| {setting.name} | {setting.process} | {setting.vdd:.2f} | {setting.temp:g} | `{places[corner]}` |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     commit, dirty = revision()
     read = libraries()
     leakage = leakage_rows()
     kit_area = kit_areas()
+    kit_size = kit_sizes()
     FOLDER.mkdir(parents=True, exist_ok=True)
     for name in cells.GENERATORS:
         path = FOLDER / f"{name}.md"
         path.write_text(page(name, read, leakage, kit_area, commit, dirty))
+        print(f"wrote {path.relative_to(ROOT)}")
+    for name in tiles.GENERATORS:
+        path = FOLDER / f"{name}.md"
+        path.write_text(tile_page(name, read, kit_size, commit, dirty))
         print(f"wrote {path.relative_to(ROOT)}")
     return 0
 
@@ -187,5 +598,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (DatasheetError, reader.LibertyError) as error:
+    except (DatasheetError, reader.LibertyError, pictures.PictureError) as error:
         sys.exit(f"datasheets stopped: {error}")

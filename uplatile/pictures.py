@@ -66,12 +66,10 @@ def described(layers):
     return ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def render(gds, layers, properties, cell=None, height=None, width=None, window=None):
-    """Pixels of one cell of a GDS file, or of its only top cell, with the given kit layers shown.
+def opened(gds, layers, properties, cell=None):
+    """(view, cell, extents) of one cell of a GDS file, or of its only top cell, with the given kit layers shown.
 
-    Give either height or width; the other side follows from the cell's extent, or from the window
-    (a klayout.db.DBox in microns) where one is given.
-    """
+    extents gives the box of each shown layer's shapes in microns, empty where the cell draws none."""
     gds, properties = Path(gds), Path(properties)
     for path in (gds, properties):
         if not path.is_file():
@@ -106,23 +104,47 @@ def render(gds, layers, properties, cell=None, height=None, width=None, window=N
         view.load_layer_props(str(properties), False)
     except RuntimeError as error:
         raise PictureError(f"{properties}: KLayout can't read it ({error})") from None
-    found = set()
+    extents = {}
     entry = view.begin_layers()
     while not entry.at_end():
         style = entry.current()
         name = style.name.split(" - ")[0]
         style.visible = name in layers
         if name in layers:
-            found.add(name)
+            extents[name] = extents.get(name, db.DBox()) + style.bbox()
 
         # Draw the boundary as an outline, because the kit fills it with a hatch that hides the cell.
         if name == BOUNDARY:
             style.dither_pattern = 1
         view.set_layer_properties(entry, style)
         entry.next()
-    missing = [name for name in layers if name not in found]
+    missing = [name for name in layers if name not in extents]
     if missing:
         raise PictureError(f"{properties}: no entry for {', '.join(missing)}")
+    return view, top, extents
+
+
+def drawn(gds, layers, properties, cell=None):
+    """The shown layers that hold shapes in the cell, in the order given."""
+    _, _, extents = opened(gds, layers, properties, cell)
+    return tuple(name for name in layers if not extents[name].empty())
+
+
+def boundary(gds, properties, cell=None):
+    """The box of the cell's boundary layer, in microns."""
+    _, top, extents = opened(gds, (BOUNDARY,), properties, cell)
+    if extents[BOUNDARY].empty():
+        raise PictureError(f"{gds}: cell {top.name} has no {BOUNDARY}")
+    return extents[BOUNDARY]
+
+
+def render(gds, layers, properties, cell=None, height=None, width=None, window=None):
+    """Pixels of one cell of a GDS file, or of its only top cell, with the given kit layers shown.
+
+    Give either height or width; the other side follows from the cell's extent, or from the window
+    (a klayout.db.DBox in microns) where one is given.
+    """
+    view, top, _ = opened(gds, layers, properties, cell)
 
     # Frame the cell or the window
     extent = top.dbbox() if window is None else window

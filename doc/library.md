@@ -161,19 +161,30 @@ The plan aimed at two sites for `uplatile__inv_2` and `uplatile__conb_1`, which 
 | `views/lib/uplatile__tt_025C_1v80.lib` | tt | tt | 1.80 V | 25 C |
 | `views/lib/uplatile__ss_100C_1v60.lib` | ss | ss | 1.60 V | 100 C |
 
-The characteriser, `python -m uplatile.characterise`, simulates the netlist that `signoff extract` writes in `build/extracted/`, with the kit's combined models at the corner and the gmin of the locked specification. It runs one ngspice session for each cell and corner, with one thread each and as many sessions at once as the machine has cores. Each session has its own run folder under `build/char/`. One transient in that session holds a copy of the cell for every point of the grid, each with its own supply, so that every table of an arc comes from the same run.
+The characteriser, `python -m uplatile.characterise`, simulates the netlist that `signoff extract` writes in `build/extracted/`, with the kit's combined models at the corner and the gmin of the locked specification. The same files hold the PLA's logic tiles, which `doc/pla.md` describes.
+
+Each ngspice session loads the models once and holds one copy of the cell with one load capacitor. Between runs it changes the input ramp, the side inputs and the load with `alter`, and it runs every table point as its own transient. Each transient's window and time step follow the point's slew and load, so a fast point no longer runs at the step that the slowest needs. A session runs every point of a cell at one corner, and a cell with more work than the others is split into parts of nearly equal length, each its own session. The sessions run one thread each, as many at once as the machine has cores, and each part has its own run folder under `build/char/`. A result whose deck, netlist and code are unchanged is taken from its folder without a new run.
+
+| Window rule | Value |
+|---|---|
+| first input edge | 0.1 ns after the start |
+| window from an edge to the next, and to the end | the input ramp, then 2 ns, then 150 ns for each pF of load |
+| largest time step | a thousandth of the window, at most 5 ps |
+| split | a session holds at most 300,000 largest steps |
+
+The rule is held at ss, where outputs are slowest. At the largest slew and load of every arc the outputs end within 0.1 mV of their rails, and a window twice as long moves no delay or slew by 0.001 ps. A point outside the kit's grid is refused, since the rule was not checked there.
 
 | Figure | How it is measured |
 |---|---|
 | `cell_rise`, `cell_fall` | input at 50% to output at 50% of the supply |
 | `rise_transition`, `fall_transition` | output from 20% to 80% of the supply |
-| grid | the seven input slews and seven loads of sky130_fd_sc_hd, from 10 ps to 1.5 ns and from 0.5 fF to 331 fF |
+| grid | for a row cell, the seven input slews and seven loads of sky130_fd_sc_hd, from 10 ps to 1.5 ns and from 0.5 fF to 331 fF. A PLA tile takes a grid of its own (`doc/pla.md`) |
 | input edge | a straight ramp whose 20% to 80% time is the table's slew |
 | `rise_power`, `fall_power` | energy from VPWR over the edge's window, less the leakage, and less the load's C V^2 where the output rises |
 | pin capacitance | the charge that the input source gives over a full swing, divided by the supply, at the point 122 ps and 12.9 fF, or at an input slew of 122 ps for a pin that switches no output |
 | `leakage_power` | the DC power that the supply and the inputs held high deliver, in every input state, with VPB and VNB tied to their rails and the outputs unloaded |
 
-Where more than one state of the other inputs lets an input switch an output, every such state is simulated and each table point takes the slowest. A measurement that ngspice does not print, or prints as something other than a number, stops the build with the cell, the corner and the point. So does an output that has not settled at the end of its window.
+Where more than one state of the other inputs lets an input switch an output, every such state is simulated and each table point takes the slowest. The input driver of the PLA is a latch, and `uplatile.characterise.sequential` characterises it with its setup, hold and pulse width (`doc/pla.md`). A measurement that ngspice does not print, or prints as something other than a number, stops the build with the cell, the corner and the point. So does an output that has not settled at the end of its window.
 
 The timed Verilog models in `views/verilog/` carry a specify block whose delays are the tt Liberty's at an input slew of 53.1 ps and a load of 12.9 fF. A cell without an input, such as `uplatile__conb_1`, has no specify block.
 

@@ -2,7 +2,7 @@
 
 The PLA macro computes a two-level function of its inputs, written as a Berkeley PLA personality file, with a clock-delayed dynamic PLA built from the library's own tiles. It follows the clock-delayed PLA of the thesis Structured Logic Arrays as an Alternative to Standard Cell ASIC (section 3.2, figures 3.2 to 3.4), with a latch on every input and a keeper on every dynamic line.
 
-This guide describes the circuit, its ports and tiles, the personality format, and how you build and prove the macro. In this release the macro exists as a netlist of tile schematics, proven on the schematic at tt and ss. No tile is drawn yet, so the macro has no layout, LEF, Verilog or Liberty, and you can't place it in a block. `signoff/pending` lists what is still missing.
+This guide describes the circuit, its ports and tiles, the personality format, and how you build and prove the macro. In this release the macro exists as a netlist of tile schematics, proven on the schematic at tt and ss. Its five logic tiles are drawn and signed off on their own, but the plane tiles are not drawn yet, so the macro has no layout, LEF, Verilog or Liberty, and you can't place it in a block. `signoff/pending` lists what is still missing.
 
 ## Circuit
 
@@ -83,6 +83,80 @@ The keepers are W 0.42 um and L 0.8 um. A 0.42 um pfet_01v8_hvt with L between 0
 
 The first macro uses `uplatile_pla__clock_driver_3` and `uplatile_pla__output_inverter_1`, the sizes that logical effort gives for its loads (see Sizing).
 
+## Logic tiles
+
+The five tiles with logic are drawn and signed off on their own. They are the input driver, the output inverter, the clock driver, the delay stage and the chain's final AND. The plane tiles (crosspoints, precharge, inter-plane buffer, OR keeper and macro tap) are not drawn yet.
+
+The generators are in `uplatile/tiles/`, and `uplatile.tiles.GENERATORS` lists the tiles that the first macro uses. They draw with the primitives in `uplatile/drawing.py`, which the row cells share. `make` draws each tile into `build/gds/`, writes its LEF, CDL and Verilog into `build/views/`, extracts it with `signoff extract` and characterises it into the library's Liberty files.
+
+### Frame
+
+Every logic tile sits in the same frame, `uplatile/tiles/frame.py`, so that the macro can stack and abut tiles without routing between them.
+
+| Feature | Value |
+|---|---|
+| Height | 2.72 um, eight tracks, which is two rows of the planes |
+| Width | a whole number of 0.46 um sites |
+| VGND | met1 from the bottom edge up to 0.3 um, over li1 up to 0.265 um |
+| VPWR | met1 from 0.3 um below the top edge, over li1 |
+| nwell and hvtp | from 1.36 um to the top edge, over the whole width |
+| Well ties | a ptap to VGND and an ntap to VPWR in a tap column at the left edge |
+| Outline | every shape lies inside it, so the LEF size is the outline |
+| areaid.standardc | none, so every nfet is 0.42 um or wider and the kit's full rules apply |
+
+Tiles in a column are placed flipped in turn, as rows are. Two tiles that meet at a rail form a met1 rail 0.6 um wide, and the rail contacts of both keep the mcon spacing. Stacks were checked by signoff's drc in scratch configurations outside the project, with no error: the output inverter and the clock driver each between two flipped copies of itself, the input driver under a flipped copy, a delay stage under a flipped delay stage, a final AND under a flipped delay stage, and a delay stage beside a delay stage and beside a final AND. The macro's own drc covers the abutments it uses once it is drawn.
+
+### Ports
+
+Each port meets an edge at a fixed place, so that the macro connects tiles by abutment. Heights are from the tile's bottom edge and places from its left edge. The two plane rows of a tile are centred at 0.68 um and 2.04 um.
+
+| Tile | Port | Layer | Place |
+|---|---|---|---|
+| `uplatile_pla__input_driver` | D | met2 | left edge, at 1.36 um |
+| | CLK | met2 | across the tile from the bottom edge to the top edge, at 0.69 um |
+| | LIT_T | met1 | right edge, at 0.68 um |
+| | LIT_C | met1 | right edge, at 2.04 um |
+| `uplatile_pla__clock_driver_3` | A | met2 and met1 | met2 across the tile at 0.69 um, as the input driver's CLK, and met1 from there to the right edge at 2.04 um |
+| | Y | met1 | right edge, at 0.68 um |
+| `uplatile_pla__delay_stage`, `uplatile_pla__delay_and` | A | met1 | left edge, at 0.68 um |
+| | Y | met1 | right edge, at 0.68 um |
+| | CLK | met1 | across the tile from the left edge to the right edge, at 2.04 um |
+| `uplatile_pla__output_inverter_1` | A | met1 | left edge, at 0.68 um |
+| | Y | met2 | right edge, at 1.36 um |
+| every tile | VPWR, VGND | met1 | the rails |
+
+The input drivers therefore stack in a column that shares CLK, with the clock driver below them on the same clock line. The clock driver, the delay stages and the final AND abut in a row that shares CLK, and each stage's Y meets the next stage's A.
+
+### Area
+
+| Tile | Sites | Area (um2) | Nearest kit cell | Its area (um2) |
+|---|---:|---:|---|---:|
+| `uplatile_pla__input_driver` | 12 | 15.014 | sky130_fd_sc_hd__dlxbn_1 | 18.768 |
+| `uplatile_pla__output_inverter_1` | 4 | 5.005 | sky130_fd_sc_hd__inv_1 | 3.754 |
+| `uplatile_pla__clock_driver_3` | 7 | 8.758 | sky130_fd_sc_hd__buf_4 | 7.507 |
+| `uplatile_pla__delay_stage` | 6 | 7.507 | sky130_fd_sc_hd__and2_1 | 6.256 |
+| `uplatile_pla__delay_and` | 7 | 8.758 | sky130_fd_sc_hd__and2_2 | 7.507 |
+
+The areas are those of signoff's lvs check. The kit's areas come from its LEF. Each tile carries its own well ties, and the kit's cells do not.
+
+### Timing views
+
+Each logic tile has Liberty at tt and ss in the library's Liberty files, and a Verilog model with a specify block from the tt Liberty. A tile's tables span the slews and loads that the macro gives it, on a grid of 5 by 5 in `uplatile.tiles.GRIDS`, since no other load ever meets it. The tiles are parts of the macro, not cells for synthesis, so the block flow lists `uplatile_pla__*` as cells not to use for abc and for the flow's repairs.
+
+The input driver's Liberty has a latch group (`latch ("IQ","IQ_N")`, data_in D, enable `!CLK`), with LIT_T = IQ and LIT_C = IQ_N. Its arcs are D to each literal through the open latch, CLK falling to each literal, setup and hold of D to CLK rising on a grid of 3 by 3 slews, and the least CLK low width on 3 CLK slews. `uplatile.characterise.sequential` finds each setup, hold and width by a bisection search on the extracted netlist, down to 0.5 ps. The latch works at a figure when both literals settle within 10% of the supply of their right rails and stay there. A literal that leaves that band again is a glitch and counts as a failure, since a glitch while CLK is high would discharge a product line. A CLK high pulse with D steady moves the literals by under 1% of the supply, so the Liberty gives no high pulse width. signoff's arcs check runs the tile at each figure and 30% short of it.
+
+At the middle of the constraint grid (CLK and D slews of 100 ps, LIT loads of 8 fF), the figures of the characterisation at commit a5dae3a are these. Each is the worse of writing 1 and writing 0.
+
+| Figure | tt | ss |
+|---|---:|---:|
+| setup of D rising (ps) | 131.6 | 192.1 |
+| setup of D falling (ps) | 60.6 | 75.9 |
+| hold of D rising (ps) | -128.6 | -185.6 |
+| hold of D falling (ps) | -60.3 | -75.6 |
+| least CLK low width (ps) | 185.3 | 268.8 |
+
+Setup and hold add up to a few picoseconds, since the latch decides at one instant before CLK reaches half the supply. The setup of the macro's inputs adds the settling of the literal lines, which the macro's own Liberty measures.
+
 ## Personality format
 
 A personality is a Berkeley PLA file of type fd. The reader, `uplatile.pla.read`, takes these lines.
@@ -132,7 +206,7 @@ The clock driver and the output inverter are sized by logical effort, as in sect
 
 The line loads follow the thesis's equations 3.5 to 3.9 at planned pitches: a product column of 1.84 um, a literal row of 1.36 um and an OR row of 1.36 um. The port capacitances come from ngspice on the tile schematics, and the wire capacitance per um from the kit platform's `setRC.tcl`. tau_int and R_eff are fitted on the schematic of `uplatile_pla__output_inverter_1` at five loads per corner, and the study page sets the predicted delay of each driver beside its simulated delay.
 
-These are starting sizes. Once the tiles are drawn, tau_int and R_eff are refitted on the extracted inverter tile and the drivers are sized again.
+These are starting sizes. The inverter tile is now drawn and extracted, but the fit has not been repeated on it. Once the macro is extracted, tau_int and R_eff are refitted on the extracted inverter tile and the drivers are sized again.
 
 ## Delay chain and race margin
 
@@ -185,7 +259,7 @@ Two stages are the fewest that meet the rows at tt and ss, and one stage misses 
 
 | Part | Comes with |
 |---|---|
-| drawn tiles, each with LEF, and Verilog and Liberty for the tiles with logic | the logic tiles, then the plane tiles |
+| drawn plane tiles (crosspoints, precharge, inter-plane buffer, OR keeper and macro tap), each with LEF | the first macro drawn and signed off |
 | the macro's layout, LEF, Verilog and Liberty, and its `[[cell]]` in sign-off | the first macro drawn and signed off |
 | the vectors and race rows on the extracted macro, the chain count settled there, and the `short_delay_chain` fault | the proof of the extracted macro |
 | the period and sleep benches, and the comparison with the same personality built from sky130_fd_sc_hd | the proof of the extracted macro |
