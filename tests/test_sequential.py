@@ -5,7 +5,7 @@ import stat
 
 import pytest
 
-from uplatile.characterise import corners, liberty, reader, sequential, spice
+from uplatile.characterise import corners, job, liberty, reader, sequential, spice
 from uplatile.characterise.spice import CharacterisationError
 
 TT = corners.Corner("tt", "tt", 1.8, 25)
@@ -294,6 +294,142 @@ def test_a_netlist_with_other_ports_is_refused(tmp_path):
         sequential.Deck(path, TT)
 
 
+# Parts
+
+def part_values(planned, values):
+    """The values of each part by its number, as simulate returns them."""
+    return {part.number: {name: values[name] for name in part.names} for part in planned}
+
+
+def distinct_values(session):
+    """Fake values in which every delay, slew and charge differs, so that a value merged into the wrong place shows."""
+    values = fake_values(session)
+    for index, name in enumerate(sorted(values)):
+        if re.search(r"_(delay|slew)_[tc]$|_(supply|data|clock)$", name):
+            values[name] *= 1 + index * 1e-4
+    return values
+
+
+@pytest.fixture(scope="module")
+def planned():
+    """The parts of tt on the schematic, written but not run."""
+    return sequential.parts(SCHEMATIC, TT)
+
+
+def test_parts_are_fixed_and_cover_the_session(session, planned):
+    print(f"splitting tt into {sequential.PARTS} parts and matching them with the one session")
+    assert [part.number for part in planned] == list(range(sequential.PARTS))
+    assert all(part.count == sequential.PARTS for part in planned)
+    assert [part.lines for part in sequential.parts(SCHEMATIC, TT)] == [part.lines for part in planned]
+
+    # Every printed name is in exactly one part, and the parts print what the one session prints.
+    names = [name for part in planned for name in part.names]
+    assert len(names) == len(set(names)) == len(session.names)
+    assert set(names) == set(session.names)
+
+    # Each part loads the models once and ends its control block once; gear is set only before the leakage, last in part 1.
+    for part in planned:
+        assert sum(line.startswith(".lib ") for line in part.lines) == 1
+        assert part.lines.count(".endc") == 1
+        assert part.lines[0] == f"* {sequential.CELL} at tt, part {part.number + 1} of {sequential.PARTS}"
+        assert ("option method=gear" in part.lines) == (part.number == 0)
+    first = planned[0].lines
+    gear = first.index("option method=gear")
+    assert [line for line in first[gear:] if line.startswith("tran ")] == [first[gear + 1]]
+    print("largest steps of the parts: " + ", ".join(str(part.steps) for part in planned))
+
+
+def test_split_gives_the_one_session_result(session, planned, monkeypatch, tmp_path):
+    print("merging fake values part by part and reading them as one session")
+
+    # Round the values as ngspice's printed lines do, so that the run below reads the same numbers.
+    values = {name: float(f"{value:e}") for name, value in distinct_values(session).items()}
+    one = sequential.read(values, session, "one session")
+    merged = sequential.merge(SCHEMATIC, TT, planned, part_values(planned, values), "key")
+    assert merged.pop("inputs_key") == "key"
+    assert merged == one
+
+    # The same from the run, with ngspice replaced by the printed values
+    ran = fake_run(session, monkeypatch, tmp_path, values)
+    assert ran["inputs_key"] == sequential.inputs_key(planned, SCHEMATIC)
+    assert {key: value for key, value in ran.items() if key not in ("inputs_key", "seconds")} == one
+
+
+@pytest.mark.parametrize("lost", ["missing", "failed"])
+def test_a_lost_part_stops_the_merge(session, planned, lost):
+    print(f"merging the parts with part 3 {lost}")
+    values = part_values(planned, fake_values(session))
+    if lost == "missing":
+        del values[2]
+    else:
+        values[2] = None
+    with pytest.raises(CharacterisationError, match=f"part 3 of {sequential.PARTS} has no values"):
+        sequential.merge(SCHEMATIC, TT, planned, values, "key")
+
+
+@pytest.mark.parametrize("change", ["one short", "one more"])
+def test_a_part_with_another_count_of_values_stops_the_merge(session, planned, change):
+    print(f"merging the parts with part 2 giving {change} value")
+    values = part_values(planned, fake_values(session))
+    if change == "one short":
+        values[1].pop(next(iter(values[1])))
+    else:
+        values[1]["stray_value"] = 1.0
+    count = len(planned[1].names)
+    shown = count - 1 if change == "one short" else count + 1
+    with pytest.raises(CharacterisationError, match=f"part 2 of {sequential.PARTS} gave {shown} values, not the {count}"):
+        sequential.merge(SCHEMATIC, TT, planned, values, "key")
+
+
+def test_values_of_an_unplanned_part_stop_the_merge(session, planned):
+    print("merging the parts with values of one more part")
+    values = part_values(planned, fake_values(session))
+    values[sequential.PARTS] = {}
+    with pytest.raises(CharacterisationError, match=f"part {sequential.PARTS + 1}, which is not among"):
+        sequential.merge(SCHEMATIC, TT, planned, values, "key")
+
+
+def test_a_second_run_starts_no_session(session, monkeypatch, tmp_path):
+    print("running tt twice in one folder, the second time with no ngspice")
+    first = fake_run(session, monkeypatch, tmp_path, fake_values(session))
+
+    def refused(lines, folder, where, ngspice):
+        raise AssertionError(f"{where}: a session started")
+    monkeypatch.setattr(spice, "run", refused)
+    assert sequential.run(TT, tmp_path, SCHEMATIC) == first
+
+
+def test_a_changed_part_changes_the_key(planned):
+    print("changing one line of part 4 and digesting the parts again")
+    changed = [job.Part(part.number, part.count, list(part.lines), part.names, part.steps) for part in planned]
+    changed[3].lines[-3] += " "
+    assert sequential.inputs_key(changed, SCHEMATIC) != sequential.inputs_key(planned, SCHEMATIC)
+
+
+@pytest.mark.parametrize("costs, totals, placed", [
+    pytest.param([5, 3, 3], [0, 0], [0, 1, 1], id="largest first"),
+    pytest.param([3, 5, 3], [0, 0], [1, 0, 1], id="largest first, other order"),
+    pytest.param([4, 4], [0, 0], [0, 1], id="ties to the earlier cost and the lower part"),
+    pytest.param([2, 2], [5, 0], [1, 1], id="a part that holds the tables"),
+    pytest.param([2, 2], [0, 5], [0, 0], id="a part that holds the tables, other order"),
+])
+def test_spread_fills_the_lightest_part(costs, totals, placed):
+    print(f"spreading costs {costs} over parts holding {totals}")
+    assert sequential.spread(costs, totals) == placed
+
+
+@pytest.mark.parametrize("hold", [
+    pytest.param(("hold", 1, 2, "rise"), id="another D slew"),
+    pytest.param(("hold", 1, 1, "fall"), id="the other D edge"),
+    pytest.param(("setup", 1, 1, "rise"), id="a setup"),
+])
+def test_a_pair_that_does_not_mirror_is_refused(hold):
+    print(f"pairing the setup of D rising at the middle slews with {' '.join(map(str, hold))}")
+    setup = sequential.constraint_search(TT, "setup", 1, 1, "rise")
+    with pytest.raises(ValueError, match="does not mirror"):
+        sequential.Deck(SCHEMATIC, TT).pair(setup, sequential.constraint_search(TT, *hold))
+
+
 # Views
 
 def test_liberty_cell_reads_back(session, monkeypatch, tmp_path):
@@ -333,22 +469,31 @@ def test_verilog_specify_lies_within_the_tables(session, monkeypatch, tmp_path):
 # One real run
 
 def test_searches_in_ngspice(tmp_path):
-    print("running three searches of the schematic at tt in one ngspice session")
+    print("running a setup and hold pair, the hold alone and two searches that can't end, at tt in one ngspice session")
     session = sequential.Deck(SCHEMATIC, TT)
     found = sequential.constraint_search(TT, "setup", 1, 1, "rise")
+    hold = sequential.constraint_search(TT, "hold", 1, 1, "rise")
+    session.pair(found, hold)
+    session.search(dict(hold, tag="hold_alone"))
 
     # Brackets wholly after CLK has risen: a hold that always works and a setup that never does
-    hold = sequential.constraint_search(TT, "hold", 1, 1, "rise")
     hold_high = hold["bracket"][1]
     always = dict(hold, tag="hold_always", bracket=(hold_high / 2, hold_high))
     setup_low = found["bracket"][0]
     never = dict(found, tag="setup_never", bracket=(setup_low, setup_low / 2))
-    for search in (found, always, never):
+    for search in (always, never):
         session.search(search)
     output = spice.run(session.lines(), tmp_path, "searches at tt")
     sequential.lost(output, "searches at tt")
     values = spice.parse(output, session.names, "searches at tt")
     plan = {search["tag"]: search for search in session.plan["searches"]}
+
+    # The hold from the pair's shared runs is the hold found alone, to the last digit.
+    held = sequential.searched(values, plan[hold["tag"]], "here")
+    print(f"hold of D rising at the middle slews: {held * 1e12:.2f} ps in the pair, "
+          f"{sequential.searched(values, plan['hold_alone'], 'here') * 1e12:.2f} ps alone")
+    assert held == sequential.searched(values, plan["hold_alone"], "here")
+    assert values[f"{hold['tag']}_lo"] == values["hold_alone_lo"]
 
     # The edge, worked at its figure and disturbed within the resolution short of it
     figure = sequential.searched(values, plan[found["tag"]], "here")

@@ -1,6 +1,7 @@
 """Characterisation command"""
 
 import argparse
+import functools
 import os
 import re
 import sys
@@ -47,60 +48,61 @@ def main(argv=None):
     started = time.monotonic()
 
     # Parts of every cell and corner whose stored result is out of date
-    # The input driver is a latch, which uplatile.characterise.sequential runs in one session a corner.
+    # The input driver is a latch, whose parts and merge come from uplatile.characterise.sequential.
     cell_list = [job.Cell.extracted(name) for name in names if name != sequential.CELL]
     corner_list = corners.load()
-    latch_corners = [corner for corner in corner_list if sequential.CELL in names]
+    latch = sequential.CELL in names
     jobs, results, tasks = [], {}, []
     for corner in corner_list:
+        if latch:
+            where = ROOT / "build" / "char" / corner.name / sequential.CELL
+            planned = sequential.parts(sequential.EXTRACTED, corner)
+            key = sequential.inputs_key(planned, sequential.EXTRACTED)
+            merge = functools.partial(sequential.merge, sequential.EXTRACTED, corner)
+            simulate = functools.partial(sequential.simulate, corner, folder=where)
+            jobs.append((sequential.CELL, corner, where, planned, key, merge, simulate))
         for cell in cell_list:
             where = ROOT / "build" / "char" / corner.name / cell.name
             planned = job.parts(cell, corner)
             key = job.inputs_key(planned, cell)
-            jobs.append((cell, corner, where, planned, key))
-            results[(cell.name, corner.name)] = job.stored(where, key)
-            if results[(cell.name, corner.name)] is None:
-                tasks += [(cell, corner, where, part) for part in planned]
-    print(f"characterising {len(cell_list)} cells at {len(corner_list)} corners with {args.jobs} workers: "
-          f"{len(tasks)} ngspice sessions, {len(jobs) - len({(task[0].name, task[1].name) for task in tasks})} results stored")
+            merge = functools.partial(job.merge, cell, corner)
+            simulate = functools.partial(job.simulate, cell, corner, folder=where)
+            jobs.append((cell.name, corner, where, planned, key, merge, simulate))
+    for name, corner, where, planned, key, _, simulate in jobs:
+        results[(name, corner.name)] = job.stored(where, key)
+        if results[(name, corner.name)] is None:
+            tasks += [(name, corner, part, simulate) for part in planned]
+    print(f"characterising {len(cell_list) + int(latch)} cells at {len(corner_list)} corners with {args.jobs} workers: "
+          f"{len(tasks)} ngspice sessions, {len(jobs) - len({(task[0], task[1].name) for task in tasks})} results stored")
 
     # Start the longest parts first, so that none is left to run alone at the end.
-    tasks.sort(key=lambda task: -task[3].steps)
+    tasks.sort(key=lambda task: -task[2].steps)
 
     def work(task):
-        cell, corner, where, part = task
+        name, corner, part, simulate = task
         begun = time.monotonic()
-        values = job.simulate(cell, corner, part, where)
+        values = simulate(part=part)
+        seconds = time.monotonic() - begun
         share = f", part {part.number + 1} of {part.count}" if part.count > 1 else ""
-        print(f"  {cell.name} at {corner.name}{share}: {part.steps} steps, {time.monotonic() - begun:.0f} s", flush=True)
-        return (cell.name, corner.name, part.number), values
+        print(f"  {name} at {corner.name}{share}: {part.steps} steps, {seconds:.0f} s", flush=True)
+        return (name, corner.name, part.number), (values, seconds)
 
-    def latch(corner):
-        begun = time.monotonic()
-        result = sequential.run(corner, ROOT / "build" / "char" / corner.name / sequential.CELL)
-        print(f"  {sequential.CELL} at {corner.name}: {len(result['arcs'])} arcs, {len(result['constraints'])} "
-              f"constraints, {time.monotonic() - begun:.0f} s", flush=True)
-        return corner.name, result
-
-    # Start the latch first, since one of its sessions is longer than any part.
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        started_latches = [pool.submit(latch, corner) for corner in latch_corners]
-        values = dict(pool.map(work, tasks))
-        latch_results = dict(future.result() for future in started_latches)
+        done = dict(pool.map(work, tasks))
 
     # Merge the parts of each job
-    for cell, corner, where, planned, key in jobs:
-        if results[(cell.name, corner.name)] is None:
-            found = {part.number: values[(cell.name, corner.name, part.number)] for part in planned
-                     if (cell.name, corner.name, part.number) in values}
-            result = job.merge(cell, corner, planned, found, key)
+    for name, corner, where, planned, key, merge, _ in jobs:
+        if results[(name, corner.name)] is None:
+            found = {part.number: done[(name, corner.name, part.number)][0] for part in planned
+                     if (name, corner.name, part.number) in done}
+            result = merge(planned, found, key)
+            if name == sequential.CELL:
+                result["seconds"] = round(sum(done[(name, corner.name, part.number)][1] for part in planned), 1)
             job.store(where, result)
-            results[(cell.name, corner.name)] = result
-        result = results[(cell.name, corner.name)]
-        print(f"  {cell.name} at {corner.name}: {len(result['arcs'])} arcs, {len(result['leakage'])} leakage states")
-
-    for name, result in latch_results.items():
-        results[(sequential.CELL, name)] = result
+            results[(name, corner.name)] = result
+        result = results[(name, corner.name)]
+        constraints = f"{len(result['constraints'])} constraints, " if name == sequential.CELL else ""
+        print(f"  {name} at {corner.name}: {len(result['arcs'])} arcs, {constraints}{len(result['leakage'])} leakage states")
 
     # Liberty per corner, in the order of the names
     areas = {name: area(name, folder) for name in names}
@@ -115,7 +117,7 @@ def main(argv=None):
 
     # Timed Verilog from the first corner
     (folder / "verilog").mkdir(parents=True, exist_ok=True)
-    if latch_corners:
+    if latch:
         path = folder / "verilog" / f"{sequential.CELL}.v"
         path.write_text(sequential.verilog(results[(sequential.CELL, corner_list[0].name)]))
         print(f"wrote {views.shown(path)}")

@@ -2,7 +2,6 @@
 
 import argparse
 import hashlib
-import json
 import math
 import re
 import sys
@@ -10,7 +9,7 @@ import time
 from pathlib import Path
 
 from uplatile import views
-from uplatile.characterise import corners, liberty, spice
+from uplatile.characterise import corners, job, liberty, spice
 from uplatile.characterise.spice import CharacterisationError
 from uplatile.tiles import GRIDS
 
@@ -63,6 +62,13 @@ LEAKAGE_STEP_S = 100e-12
 
 # CLK high pulses tried on the open latch, as shares of the CLK ramp
 HIGH_PULSE_SHARES = (0.25, 0.5, 1.0, 2.0)
+
+# ngspice sessions of a corner. The count is fixed, so that the sessions and the stored result do not follow the machine.
+PARTS = 4
+
+# A setup and hold pair counts this many times the steps of one search, about the share of runs it took at tt and ss,
+# since most of the hold's runs are the setup's.
+PAIR_RUNS = 1.2
 
 # ngspice lines that mean a vector, a measurement or a line was lost without a line that starts with 'error'
 LOST = re.compile(r"(not available|no such vector|syntax error|undefined|not found)", re.I)
@@ -143,8 +149,8 @@ class Wave:
         return base, plus, minus
 
 
-def judge(targets, start, vdd):
-    """Control lines that set const.verdict to 1 where each output enters the band of its target after start and stays.
+def judge(targets, start, vdd, name="verdict"):
+    """Control lines that set const.<name> to 1 where each output enters the band of its target after start and stays.
 
     targets gives each output node its level in V. An output that leaves the band after entering it is a glitch."""
     band = BAND_SHARE * vdd
@@ -155,14 +161,14 @@ def judge(targets, start, vdd):
                   f"let {entry} = vecmin(time + 1 - {inside} * (time ge {number(start)}))",
                   f"let {left} = vecmax((1 - {inside}) * (time ge {entry}))"]
         terms += [f"({entry} lt 1)", f"({left} lt 0.5)"]
-    lines.append(f"let const.verdict = {' * '.join(terms)}")
+    lines.append(f"let const.{name} = {' * '.join(terms)}")
     return lines
 
 
 class Deck:
-    """Netlist and control lines of one corner's session, the names it prints and the plan to read them."""
+    """Netlist and control lines of one ngspice session, the names it prints, the plan to read them and its largest steps."""
 
-    def __init__(self, netlist, corner):
+    def __init__(self, netlist, corner, title=None):
         self.netlist_path = Path(netlist)
         self.corner = corner
         self.vdd = corner.vdd
@@ -170,7 +176,7 @@ class Deck:
         if sorted(ports) != sorted(PORTS):
             raise CharacterisationError(f"{netlist}: {CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
         nodes = {"D": "d", "CLK": "clk", "LIT_T": "lit_t", "LIT_C": "lit_c", "VPWR": "pwr", "VGND": "0"}
-        self.netlist = spice.header(f"{CELL} at {corner.name}", corner)
+        self.netlist = spice.header(title or f"{CELL} at {corner.name}", corner)
         self.netlist += [f'.include "{self.netlist_path.resolve()}"',
                          f"Vpwr pwr 0 {self.vdd:g}",
                          "Vd d 0 pwl(0 0 1 0)",
@@ -181,6 +187,7 @@ class Deck:
         self.control = [".control", "set num_threads=1", "set numdgt=10"]
         self.names = {}
         self.plan = {"delay": [], "clock": [], "input": [], "high": [], "searches": [], "leakage": []}
+        self.steps = 0
 
     def lines(self):
         return self.netlist + [""] + self.control + [".endc", ".end"]
@@ -197,7 +204,9 @@ class Deck:
         if clock is not None:
             self.control.append(f"alter @vclk[pwl] = {literal(clock.values())}")
 
-    def transient(self, end, largest):
+    def transient(self, end, largest, runs=1):
+        """The line of a transient that runs the given count of times, whose largest steps the deck counts."""
+        self.steps += runs * math.ceil(end / largest)
         return f"tran {number(largest)} {number(end)} 0 {number(largest)}"
 
     def measure(self, name, text, point):
@@ -327,11 +336,103 @@ class Deck:
 
         The moving source takes the first of its shapes whose limit x does not pass; the last shape has no limit."""
         tag = search["tag"]
-        source = "vd" if search["moves"] == "D" else "vclk"
-        low, high = search["bracket"]
-        count = search_steps(low, high)
+        count = search_steps(*search["bracket"])
+        run = self.transient(search["end"], step(*search["ramps"]), count + 2)
         self.begin(search["title"], search["load_pf"], search.get("data"), search.get("clock"))
         self.control.append("setplot const")
+        self.prepare(search)
+        self.control += ["let x = 0", "let verdict = 0"]
+
+        # Both ends, then the steps only where the ends differ as they must
+        self.control += self.evaluate(search, run, f"const.{tag}_lo", 0) + [f"let const.{tag}_lo_works = const.verdict"]
+        self.control += self.evaluate(search, run, f"const.{tag}_hi", 0) + [f"let const.{tag}_hi_works = const.verdict"]
+        self.control += [f"if (const.{tag}_lo_works lt 0.5) * (const.{tag}_hi_works gt 0.5)",
+                         f"  while const.{tag}_steps lt {count}"]
+        self.control += self.evaluate(search, run, f"(const.{tag}_lo + const.{tag}_hi) / 2", 4)
+        self.control += ["    if const.verdict gt 0.5",
+                         f"      let const.{tag}_hi = const.x",
+                         "    else",
+                         f"      let const.{tag}_lo = const.x",
+                         "    end",
+                         f"    let const.{tag}_steps = const.{tag}_steps + 1",
+                         "  end",
+                         "end",
+                         "setplot const"]
+        self.finish(search, count)
+
+    def pair(self, setup, hold):
+        """Setup and hold of one D edge and pair of slews, two bisections that share their transients while they mirror.
+
+        The hold bench at x is the setup bench at -x, the same deck numbers, so one run at the setup's x also
+        judges the hold at -x. The brackets start mirrored and stay so while exactly one of the two works at
+        each step; once neither does, the hold runs its own transients. Each search's figure is the one that it
+        finds alone."""
+        mirrored = (setup["kind"] == "setup" and hold["kind"] == "hold"
+                    and hold["bracket"] == (-setup["bracket"][1], -setup["bracket"][0])
+                    and all(setup[key] == hold[key] for key in ("moves", "load_pf", "end", "ramps", "judged_from"))
+                    and setup["clock"].values() == hold["clock"].values() and len(setup["shapes"]) == len(hold["shapes"]) == 1)
+        if mirrored:
+            base, plus, minus = setup["shapes"][0][1].parts()
+            mirrored = hold["shapes"][0][1].parts() == (base, minus, plus)
+        if not mirrored:
+            raise ValueError(f"{hold['title']} does not mirror {setup['title']}")
+        count = search_steps(*setup["bracket"])
+        pair = f"pair_{setup['way']}_{setup['row']}_{setup['column']}"
+        run = self.transient(setup["end"], step(*setup["ramps"]), math.ceil(PAIR_RUNS * (count + 2)))
+        first, second = setup["tag"], hold["tag"]
+        self.begin(f"{setup['title']} with its hold", setup["load_pf"], None, setup["clock"])
+        self.control.append("setplot const")
+        self.prepare(setup)
+        self.prepare(hold)
+        self.control += ["let x = 0", "let verdict = 0"]
+        self.control += [f"let {pair}_{name} = {value}" for name, value in
+                         (("captured", 0), ("kept", 0), ("mirrored", 1), ("setup", 0), ("hold", 0), ("steps", 0))]
+
+        # Both ends of the setup, which are the ends of the hold the other way round
+        both = {f"{pair}_kept": hold}
+        self.control += self.evaluate(setup, run, f"const.{first}_lo", 0, both)
+        self.control += [f"let const.{first}_lo_works = const.verdict", f"let const.{second}_hi_works = const.{pair}_kept"]
+        self.control += self.evaluate(setup, run, f"const.{first}_hi", 0, both)
+        self.control += [f"let const.{first}_hi_works = const.verdict", f"let const.{second}_lo_works = const.{pair}_kept"]
+
+        # Steps of each search whose ends differ as they must, the hold's from the setup's runs while they mirror
+        self.control += [f"let const.{pair}_setup = (const.{first}_lo_works lt 0.5) * (const.{first}_hi_works gt 0.5)",
+                         f"let const.{pair}_hold = (const.{second}_lo_works lt 0.5) * (const.{second}_hi_works gt 0.5)",
+                         f"while const.{pair}_steps lt {count}",
+                         f"  if const.{pair}_setup gt 0.5"]
+        self.control += self.evaluate(setup, run, f"(const.{first}_lo + const.{first}_hi) / 2", 4, both)
+        self.control += [f"    let const.{pair}_captured = const.verdict",
+                         "    if const.verdict gt 0.5",
+                         f"      let const.{first}_hi = const.x",
+                         "    else",
+                         f"      let const.{first}_lo = const.x",
+                         "    end",
+                         f"    let const.{first}_steps = const.{first}_steps + 1",
+                         "  end",
+                         f"  if const.{pair}_hold gt 0.5",
+                         f"    if (const.{pair}_setup * const.{pair}_mirrored) gt 0.5",
+                         f"      let const.x = (const.{second}_lo + const.{second}_hi) / 2",
+                         f"      let const.verdict = const.{pair}_kept",
+                         "    else"]
+        self.control += self.evaluate(hold, run, f"(const.{second}_lo + const.{second}_hi) / 2", 6)
+        self.control += ["    end",
+                         "    if const.verdict gt 0.5",
+                         f"      let const.{second}_hi = const.x",
+                         "    else",
+                         f"      let const.{second}_lo = const.x",
+                         "    end",
+                         f"    let const.{second}_steps = const.{second}_steps + 1",
+                         "  end",
+                         f"  let const.{pair}_mirrored = const.{pair}_mirrored * ((const.{pair}_captured + const.{pair}_kept) eq 1)",
+                         f"  let const.{pair}_steps = const.{pair}_steps + 1",
+                         "end",
+                         "setplot const"]
+        self.finish(setup, count)
+        self.finish(hold, count)
+
+    def prepare(self, search):
+        """The parts of each shape of a search's moving wave, the printed check of their lengths and the bracket, in const."""
+        tag = search["tag"]
         for index, (_, wave) in enumerate(search["shapes"]):
             for part, values in zip(("base", "plus", "minus"), wave.parts()):
                 self.control.append(f"compose {tag}_{part}{index} values {listed(values)}")
@@ -341,49 +442,42 @@ class Deck:
             self.control += [f"let {tag}_shape{index} = length({tag}_base{index}) + length({tag}_plus{index}) + length({tag}_minus{index})",
                              f"print {tag}_shape{index}"]
             self.names[f"{tag}_shape{index}"] = f"{search['title']}, shape {index} lengths"
+        low, high = search["bracket"]
         self.control += [f"let {tag}_lo = {number(low)}",
                          f"let {tag}_hi = {number(high)}",
                          f"let {tag}_lo_works = 0",
                          f"let {tag}_hi_works = 0",
-                         f"let {tag}_steps = 0",
-                         "let x = 0",
-                         "let verdict = 0"]
-        run = self.transient(search["end"], step(*search["ramps"]))
+                         f"let {tag}_steps = 0"]
 
-        def evaluate(value, indent):
-            lines = [f"let const.x = {value}"]
-            shapes = search["shapes"]
-            for index, (limit, _) in enumerate(shapes):
-                wave = f"const.{tag}_wave{index}"
-                body = [f"let {wave} = const.{tag}_base{index} + const.x * const.{tag}_plus{index} - const.x * const.{tag}_minus{index}",
-                        f"alter @{source}[pwl] = {wave}"]
-                if limit is None:
-                    lines += ["  " * index + line for line in body]
-                else:
-                    lines += ["  " * index + f"if const.x le {number(limit)}"] + ["  " * (index + 1) + line for line in body]
-                    lines.append("  " * index + "else")
-            lines += ["  " * index + "end" for index in reversed(range(len(shapes) - 1))]
-            lines.append(run)
-            lines += judge(search["targets"], search["judged_from"], self.vdd)
-            lines.append("destroy all")
-            return [" " * indent + line for line in lines]
+    def evaluate(self, search, run, value, indent, also=None):
+        """Lines that move the search's source to x = value, run the transient and set const.verdict.
 
-        # Both ends, then the steps only where the ends differ as they must
-        self.control += evaluate(f"const.{tag}_lo", 0) + [f"let const.{tag}_lo_works = const.verdict"]
-        self.control += evaluate(f"const.{tag}_hi", 0) + [f"let const.{tag}_hi_works = const.verdict"]
-        self.control += [f"if (const.{tag}_lo_works lt 0.5) * (const.{tag}_hi_works gt 0.5)",
-                         f"  while const.{tag}_steps lt {count}"]
-        self.control += evaluate(f"(const.{tag}_lo + const.{tag}_hi) / 2", 4)
-        self.control += ["    if const.verdict gt 0.5",
-                         f"      let const.{tag}_hi = const.x",
-                         "    else",
-                         f"      let const.{tag}_lo = const.x",
-                         "    end",
-                         f"    let const.{tag}_steps = const.{tag}_steps + 1",
-                         "  end",
-                         "end",
-                         "setplot const",
-                         f"print {tag}_lo {tag}_hi {tag}_lo_works {tag}_hi_works {tag}_steps"]
+        also gives more verdicts to set from the same run, each by its name and the search whose targets it judges."""
+        tag = search["tag"]
+        source = "vd" if search["moves"] == "D" else "vclk"
+        lines = [f"let const.x = {value}"]
+        shapes = search["shapes"]
+        for index, (limit, _) in enumerate(shapes):
+            wave = f"const.{tag}_wave{index}"
+            body = [f"let {wave} = const.{tag}_base{index} + const.x * const.{tag}_plus{index} - const.x * const.{tag}_minus{index}",
+                    f"alter @{source}[pwl] = {wave}"]
+            if limit is None:
+                lines += ["  " * index + line for line in body]
+            else:
+                lines += ["  " * index + f"if const.x le {number(limit)}"] + ["  " * (index + 1) + line for line in body]
+                lines.append("  " * index + "else")
+        lines += ["  " * index + "end" for index in reversed(range(len(shapes) - 1))]
+        lines.append(run)
+        lines += judge(search["targets"], search["judged_from"], self.vdd)
+        for name, other in (also or {}).items():
+            lines += judge(other["targets"], other["judged_from"], self.vdd, name)
+        lines.append("destroy all")
+        return [" " * indent + line for line in lines]
+
+    def finish(self, search, count):
+        """The print of a search's end and the plan to read it."""
+        tag = search["tag"]
+        self.control.append(f"print {tag}_lo {tag}_hi {tag}_lo_works {tag}_hi_works {tag}_steps")
         for what in ("lo", "hi", "lo_works", "hi_works", "steps"):
             self.names[f"{tag}_{what}"] = f"{search['title']}, {what.replace('_', ' ')}"
         self.plan["searches"].append({key: search[key] for key in ("tag", "kind", "way", "row", "column", "bracket", "title")}
@@ -486,9 +580,8 @@ def pulse_search(corner, row, level):
             "targets": {"lit_t": level * vdd, "lit_c": (1 - level) * vdd}}
 
 
-def deck(netlist, corner):
-    """The whole session of one corner."""
-    session = Deck(netlist, corner)
+def tables(session):
+    """The delay and energy tables and the CLK high pulses."""
     for row in range(len(SLEWS_NS)):
         for column in range(len(LOADS_PF)):
             session.delay(row, column)
@@ -497,15 +590,76 @@ def deck(netlist, corner):
     for row in range(len(CONSTRAINT_SLEWS_NS)):
         for level in (0, 1):
             session.high_pulse(row, level)
+
+
+def searches(corner):
+    """The searches of a corner in order, each as the list written together: a setup and hold pair or one low pulse width."""
+    units = []
     for row in range(len(CONSTRAINT_SLEWS_NS)):
         for column in range(len(CONSTRAINT_SLEWS_NS)):
-            for kind in ("setup", "hold"):
-                for way in ("rise", "fall"):
-                    session.search(constraint_search(corner, kind, row, column, way))
+            for way in ("rise", "fall"):
+                units.append([constraint_search(corner, kind, row, column, way) for kind in ("setup", "hold")])
         for level in (1, 0):
-            session.search(pulse_search(corner, row, level))
+            units.append([pulse_search(corner, row, level)])
+    return units
+
+
+def write(session, unit):
+    """Write one unit of searches into a session."""
+    if len(unit) == 2:
+        session.pair(*unit)
+    else:
+        session.search(*unit)
+
+
+def deck(netlist, corner):
+    """Every run of one corner in one session, the plan that the merged parts are read by."""
+    session = Deck(netlist, corner)
+    tables(session)
+    for unit in searches(corner):
+        write(session, unit)
     session.leakage()
     return session
+
+
+def spread(costs, totals):
+    """The part of each cost among parts that hold the given totals, largest first into the lightest part.
+
+    Ties go to the earlier cost and the lower part."""
+    totals = list(totals)
+    count = len(totals)
+    placed = [0] * len(costs)
+    for index in sorted(range(len(costs)), key=lambda index: (-costs[index], index)):
+        part = min(range(count), key=lambda part: (totals[part], part))
+        placed[index] = part
+        totals[part] += costs[index]
+    return placed
+
+
+def parts(netlist, corner):
+    """The PARTS ngspice sessions of one corner, each loading the models once.
+
+    The first holds the tables, the high pulses and the leakage. The searches are spread over all of them by
+    their largest steps, so that the sessions take about the same time."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacterisationError(f"{CELL} at {corner.name}: no netlist {netlist}")
+    sessions = [Deck(netlist, corner, f"{CELL} at {corner.name}, part {number + 1} of {PARTS}") for number in range(PARTS)]
+
+    # Count each search's steps on a deck of its own, then write it into its part.
+    tables(sessions[0])
+    units = searches(corner)
+    costs = []
+    for unit in units:
+        alone = Deck(netlist, corner)
+        write(alone, unit)
+        costs.append(alone.steps)
+    for unit, number in zip(units, spread(costs, [sessions[0].steps] + [0] * (PARTS - 1))):
+        write(sessions[number], unit)
+
+    # Add the leakage last, since it switches its session to gear integration.
+    sessions[0].leakage()
+    return [job.Part(number, PARTS, session.lines(), session.names, session.steps) for number, session in enumerate(sessions)]
 
 
 # Reading
@@ -656,41 +810,70 @@ def lost(output, where):
             raise CharacterisationError(f"{where}: ngspice said '{line.strip()}'")
 
 
-def inputs_key(lines, netlist):
-    """A digest of everything a result depends on: its deck, the netlist and the code."""
-    digest = hashlib.sha256("\n".join(lines).encode())
+def inputs_key(planned, netlist):
+    """A digest of everything a result depends on: the decks of its parts, the netlist and the code."""
+    digest = hashlib.sha256()
+    for part in planned:
+        digest.update("\n".join(part.lines).encode())
     digest.update(Path(netlist).read_bytes())
     for module in (__file__, spice.__file__):
         digest.update(Path(module).read_bytes())
     return digest.hexdigest()
 
 
-def run(corner, folder, netlist=EXTRACTED, ngspice="ngspice"):
-    """Characterise the input driver at one corner in one ngspice session and return its result (SI units).
-
-    A result in the folder whose inputs are the same is returned without a new run."""
-    where = f"{CELL} at {corner.name}"
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise CharacterisationError(f"{where}: no netlist {netlist}")
-    session = deck(netlist, corner)
-    lines = session.lines()
-    key = inputs_key(lines, netlist)
-    stored = Path(folder) / "result.json"
-    if stored.is_file():
-        try:
-            earlier = json.loads(stored.read_text())
-        except json.JSONDecodeError:
-            earlier = {}
-        if earlier.get("inputs_key") == key:
-            return earlier
-    begun = time.monotonic()
-    output = spice.run(lines, folder, where, ngspice)
+def simulate(corner, part, folder, ngspice="ngspice"):
+    """Run one part in its own folder under the corner's folder and return its parsed values."""
+    where = f"{CELL} at {corner.name}, part {part.number + 1} of {part.count}"
+    output = spice.run(part.lines, Path(folder) / f"part{part.number + 1}", where, ngspice)
     lost(output, where)
-    result = read(spice.parse(output, session.names, where), session, where)
+    return spice.parse(output, part.names, where)
+
+
+def merge(netlist, corner, planned, values, key):
+    """The result of one corner (SI units) from the values of every part, by part number, as one session gives it.
+
+    A part without values, or with other values than it names, stops the merge."""
+    where = f"{CELL} at {corner.name}"
+    merged = {}
+    for part in planned:
+        found = values.get(part.number)
+        if found is None:
+            raise CharacterisationError(f"{where}: part {part.number + 1} of {part.count} has no values")
+        if len(found) != len(part.names) or set(found) != set(part.names):
+            raise CharacterisationError(f"{where}: part {part.number + 1} of {part.count} gave {len(found)} values, "
+                                        f"not the {len(part.names)} that it prints")
+        merged.update(found)
+    unplanned = sorted(set(values) - {part.number for part in planned})
+    if unplanned:
+        raise CharacterisationError(f"{where}: values of part {unplanned[0] + 1}, which is not among the {len(planned)} parts")
+
+    # Read the values by the plan of the whole corner in one session, which the parts must print in full.
+    session = deck(netlist, corner)
+    if set(merged) != set(session.names):
+        raise CharacterisationError(f"{where}: the parts print {len(merged)} values, not the {len(session.names)} of the corner")
+    result = read(merged, session, where)
     result["inputs_key"] = key
-    result["seconds"] = round(time.monotonic() - begun, 1)
-    stored.write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def run(corner, folder, netlist=EXTRACTED, ngspice="ngspice"):
+    """Characterise the input driver at one corner, its parts one after another, and return its result (SI units).
+
+    A result in the folder whose inputs are the same is returned without a new run. seconds is the time of
+    the parts together."""
+    planned = parts(netlist, corner)
+    key = inputs_key(planned, netlist)
+    earlier = job.stored(folder, key)
+    if earlier is not None:
+        return earlier
+    values, seconds = {}, 0.0
+    for part in planned:
+        begun = time.monotonic()
+        values[part.number] = simulate(corner, part, folder, ngspice)
+        seconds += time.monotonic() - begun
+    result = merge(netlist, corner, planned, values, key)
+    result["seconds"] = round(seconds, 1)
+    job.store(folder, result)
     return result
 
 
@@ -884,7 +1067,7 @@ def main(argv=None):
             print(f"  {entry['timing_type']}: rise {entry['rise_constraint'][middle][middle] * 1e12:.1f} ps, "
                   f"fall {entry['fall_constraint'][middle][middle] * 1e12:.1f} ps at the middle slews")
         print(f"  low pulse width: {result['pulse_widths'][0]['values'][middle] * 1e12:.1f} ps at the middle slew")
-        print(f"  {result['seconds']:.0f} s in ngspice")
+        print(f"  {result['seconds']:.0f} s in ngspice over {PARTS} sessions")
     return 0
 
 

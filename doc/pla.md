@@ -143,7 +143,7 @@ The areas are those of signoff's lvs check. The kit's areas come from its LEF. E
 
 Each logic tile has Liberty at tt and ss in the library's Liberty files, and a Verilog model with a specify block from the tt Liberty. A tile's tables span the slews and loads that the macro gives it, on a grid of 5 by 5 in `uplatile.tiles.GRIDS`, since no other load ever meets it. The tiles are parts of the macro, not cells for synthesis, so the block flow lists `uplatile_pla__*` as cells not to use for abc and for the flow's repairs.
 
-The input driver's Liberty has a latch group (`latch ("IQ","IQ_N")`, data_in D, enable `!CLK`), with LIT_T = IQ and LIT_C = IQ_N. Its arcs are D to each literal through the open latch, CLK falling to each literal, setup and hold of D to CLK rising on a grid of 3 by 3 slews, and the least CLK low width on 3 CLK slews. `uplatile.characterise.sequential` finds each setup, hold and width by a bisection search on the extracted netlist, down to 0.5 ps. The latch works at a figure when both literals settle within 10% of the supply of their right rails and stay there. A literal that leaves that band again is a glitch and counts as a failure, since a glitch while CLK is high would discharge a product line. A CLK high pulse with D steady moves the literals by under 1% of the supply, so the Liberty gives no high pulse width. signoff's arcs check runs the tile at each figure and 30% short of it.
+The input driver's Liberty has a latch group (`latch ("IQ","IQ_N")`, data_in D, enable `!CLK`), with LIT_T = IQ and LIT_C = IQ_N. Its arcs are D to each literal through the open latch, CLK falling to each literal, setup and hold of D to CLK rising on a grid of 3 by 3 slews, and the least CLK low width on 3 CLK slews. `uplatile.characterise.sequential` finds each setup, hold and width by a bisection search on the extracted netlist, down to 0.5 ps. It runs in four ngspice sessions a corner, split the same way on any machine, beside the other cells' sessions. A setup search and the hold search whose test it mirrors share their runs for as long as their brackets mirror. The latch works at a figure when both literals settle within 10% of the supply of their right rails and stay there. A literal that leaves that band again is a glitch and counts as a failure, since a glitch while CLK is high would discharge a product line. A CLK high pulse with D steady moves the literals by under 1% of the supply, so the Liberty gives no high pulse width. signoff's arcs check runs the tile at each figure and 30% short of it.
 
 At the middle of the constraint grid (CLK and D slews of 100 ps, LIT loads of 8 fF), the figures of the characterisation at commit a5dae3a are these. Each is the worse of writing 1 and writing 0.
 
