@@ -1,10 +1,12 @@
 """Tile layout checks"""
 
+from functools import partial
 from pathlib import Path
 
 import klayout.db as db
 
 from uplatile.pla import tiles as schematics
+from uplatile.tiles import GENERATORS, inverters
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "tiles"
@@ -18,11 +20,32 @@ CLOCK_X = 690
 NARROWEST_NFET = 420
 RAILS = {"VGND": (0, 300), "VPWR": (2420, 2720)}
 
+# Port plans of the signal ports in nm, by kind of tile: each shape as (layer, place, at)
+CHAIN = {"A": [("met1", "left", 680)], "Y": [("met1", "right", 680)], "CLK": [("met1", "across", 2040)]}
+PLANS = {
+    "input_driver": {"D": [("met2", "left", 1360)], "CLK": [("met2", "through", CLOCK_X)],
+                     "LIT_T": [("met1", "right", 680)], "LIT_C": [("met1", "right", 2040)]},
+    "output_inverter": {"A": [("met1", "left", 680)], "Y": [("met2", "right", 1360)]},
+    "clock_driver": {"A": [("met2", "through", CLOCK_X), ("met1", "from_clock", 2040)], "Y": [("met1", "right", 680)]},
+    "delay_stage": CHAIN,
+    "delay_and": CHAIN,
+}
+
 # GDS layers
 BOUNDARY = (235, 4)
 STANDARDC = (81, 4)
 DIFF, POLY, NSDM, PSDM = (65, 20), (66, 20), (93, 44), (94, 20)
 METALS = {"met1": ((68, 20), (68, 16), (68, 5)), "met2": ((69, 20), (69, 16), (69, 5))}
+
+# Tiles checked: every tile of the registry, and each sized tile at every count of fingers here
+COUNTS = (1, 2, 3, 4, 5)
+SIZED = {"output_inverter": inverters.output_inverter, "clock_driver": inverters.clock_driver}
+TILES = GENERATORS | {schematics.name(kind, count): partial(generator, count)
+                      for kind, generator in SIZED.items() for count in COUNTS
+                      if schematics.name(kind, count) not in GENERATORS}
+
+# Tiles drawn in this session, by name. Each is drawn once, since gdsfactory refuses a second cell of one name.
+DRAWN = {}
 
 
 # Layouts
@@ -39,6 +62,22 @@ def written(tile, folder):
     pins = {net: {"shapes": [(layer, tuple(map(nm, box))) for layer, box in entry["shapes"]]}
             for net, entry in tile.pins.items()}
     return tile.name, path, pins
+
+
+def drawn_once(name, tmp_path_factory):
+    """A tile of TILES as written, drawn the first time that a test asks for it in this session."""
+    if name not in DRAWN:
+        folder = tmp_path_factory.getbasetemp() / "tiles"
+        folder.mkdir(exist_ok=True)
+        DRAWN[name] = written(TILES[name](), folder)
+        print(f"wrote {DRAWN[name][1].name}")
+    return DRAWN[name]
+
+
+def plan(name):
+    """The port plan of the signal ports of a tile named in full."""
+    kind, _ = schematics.parse(name)
+    return PLANS[kind]
 
 
 def load(path):
@@ -75,9 +114,10 @@ def gate_widths(layout, cell, implant):
     """Widths in nm of the gates of poly over diffusion in an implant, from the left."""
     diff = region(layout, cell, DIFF)
     gates = region(layout, cell, POLY) & diff & region(layout, cell, implant)
+    edges = diff.edges()
     widths = []
     for polygon in sorted(gates.each(), key=lambda shape: shape.bbox().left):
-        ends = db.Edges(polygon) - diff.edges()
+        ends = db.Edges(polygon) - edges
         widths.append(ends.length() // 2)
     return widths
 
@@ -140,16 +180,18 @@ def problems(name, path, pins, plan):
         found.append("areaid.standardc (81/4) is drawn")
 
     # Gates against the schematic's devices, and the narrowest nfet
+    gates = {implant: gate_widths(layout, cell, implant) for implant in (NSDM, PSDM)}
     for implant, model in ((NSDM, schematics.NFET), (PSDM, schematics.PFET)):
-        drawn, wanted = len(gate_widths(layout, cell, implant)), len(schematic_widths(name, model))
+        drawn, wanted = len(gates[implant]), len(schematic_widths(name, model))
         if drawn != wanted:
             found.append(f"{drawn} gates of {model} drawn, the schematic has {wanted}")
-    for width in gate_widths(layout, cell, NSDM):
+    for width in gates[NSDM]:
         if width < NARROWEST_NFET:
             found.append(f"an nfet gate is {width} nm wide, under {NARROWEST_NFET} nm")
 
     # Ports of the schematic on the planned layer and edge, with metal, pin shape and label in the GDS
     ports = schematics.ports(name)
+    metal_regions = {layer: region(layout, cell, layer) for layers in METALS.values() for layer in layers[:2]}
     if sorted(pins) != sorted(ports):
         found.append(f"ports drawn {sorted(pins)}, the schematic has {sorted(ports)}")
     plan = {net: [("met1", "band", band)] for net, band in RAILS.items()} | plan
@@ -176,7 +218,7 @@ def problems(name, path, pins, plan):
             metal, pin, label = METALS[layer]
             area = db.Region(db.Box(*shape))
             for drawn in (metal, pin):
-                if not (area - region(layout, cell, drawn)).is_empty():
+                if not (area - metal_regions[drawn]).is_empty():
                     found.append(f"port {net} {shape} is not drawn on {drawn[0]}/{drawn[1]}")
             index = layout.find_layer(*label)
             texts = db.Texts(cell.begin_shapes_rec(index)) if index is not None else db.Texts()
@@ -191,6 +233,14 @@ def added(path, target, layer, box):
     """A copy of the GDS with one more rectangle, in nm."""
     layout, cell = load(path)
     cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    layout.write(str(target))
+    return target
+
+
+def labelled(path, target, layer, text, point):
+    """A copy of the GDS with one more label at a point in nm."""
+    layout, cell = load(path)
+    cell.shapes(layout.layer(*layer)).insert(db.Text(text, db.Trans(db.Vector(*point))))
     layout.write(str(target))
     return target
 
