@@ -415,7 +415,7 @@ def test_a_changed_part_changes_the_key(planned):
 ])
 def test_spread_fills_the_lightest_part(costs, totals, placed):
     print(f"spreading costs {costs} over parts holding {totals}")
-    assert sequential.spread(costs, totals) == placed
+    assert job.spread(costs, totals) == placed
 
 
 @pytest.mark.parametrize("hold", [

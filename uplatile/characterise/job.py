@@ -319,20 +319,24 @@ def point_blocks(cell, corner, arcs):
     return blocks
 
 
-def share(costs, limit):
-    """The part number of each cost: the total over limit rounded up, at least one part, filled largest first into the lightest part.
+def spread(costs, totals):
+    """The part of each cost among parts that hold the given totals, largest first into the lightest part.
 
     Ties go to the earlier cost and the lower part."""
-    if not limit > 0:
-        raise CharacterisationError(f"steps per job {limit}: must be positive")
-    count = max(1, math.ceil(sum(costs) / limit))
-    totals = [0] * count
+    totals = list(totals)
     placed = [0] * len(costs)
     for index in sorted(range(len(costs)), key=lambda index: (-costs[index], index)):
-        part = min(range(count), key=lambda part: (totals[part], part))
+        part = min(range(len(totals)), key=lambda part: (totals[part], part))
         placed[index] = part
         totals[part] += costs[index]
     return placed
+
+
+def share(costs, limit):
+    """The part number of each cost: the total over limit rounded up, at least one part, filled by spread()."""
+    if not limit > 0:
+        raise CharacterisationError(f"steps per job {limit}: must be positive")
+    return spread(costs, [0] * max(1, math.ceil(sum(costs) / limit)))
 
 
 def parts(cell, corner, leakage_only=False, gmin=None, limit=None):

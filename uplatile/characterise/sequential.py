@@ -622,20 +622,6 @@ def deck(netlist, corner):
     return session
 
 
-def spread(costs, totals):
-    """The part of each cost among parts that hold the given totals, largest first into the lightest part.
-
-    Ties go to the earlier cost and the lower part."""
-    totals = list(totals)
-    count = len(totals)
-    placed = [0] * len(costs)
-    for index in sorted(range(len(costs)), key=lambda index: (-costs[index], index)):
-        part = min(range(count), key=lambda part: (totals[part], part))
-        placed[index] = part
-        totals[part] += costs[index]
-    return placed
-
-
 def parts(netlist, corner):
     """The PARTS ngspice sessions of one corner, each loading the models once.
 
@@ -654,7 +640,7 @@ def parts(netlist, corner):
         alone = Deck(netlist, corner)
         write(alone, unit)
         costs.append(alone.steps)
-    for unit, number in zip(units, spread(costs, [sessions[0].steps] + [0] * (PARTS - 1))):
+    for unit, number in zip(units, job.spread(costs, [sessions[0].steps] + [0] * (PARTS - 1))):
         write(sessions[number], unit)
 
     # Add the leakage last, since it switches its session to gear integration.

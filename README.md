@@ -110,16 +110,27 @@ The detailed router runs with the fixed seed `OR_SEED = 1`. `flow/block.sh` skip
 
 ## Continuous integration
 
-`.ci/run` installs what the build needs, prints the time of each stage and calls `make check`. The times below come from `bash .ci/run` on a clean clone of commit affea80, with an empty HOME, on a machine with 8 cores.
+`.ci/run` installs what the build needs, prints the time of each stage and calls `make check`. The times below come from `bash .ci/run` on a clean clone of commit 46e2465, with an empty HOME, on a machine with 8 cores.
 
 | Stage | Time |
 |---|---|
-| venv: Python environment from PyPI | 86 s |
-| library: every cell, its views, extraction and characterisation (207 s of it) | 222 s |
-| block: synthesis, placement and routing of the block (65 s) and of the kit's block (78 s) side by side, and the cell count | 97 s |
-| check: the PLA macro's netlist, pytest (195 s) and the whole sign-off with two planted faults | 264 s |
-| all stages | 669 s |
+| venv: Python environment from PyPI | 108 s |
+| library: every cell and logic tile, its views, extraction and characterisation (110 s of it) | 133 s |
+| block: synthesis, placement and routing of the block (78 s) and of the kit's block (90 s) side by side, and the cell count | 117 s |
+| check: the PLA macro's netlist, pytest (247 s) and the whole sign-off with two planted faults | 346 s |
+| all stages | 704 s |
 
-The characteriser prints the time of each cell and corner. In that run they add up to 856 s, of which nand2b_1 takes 392 s and buf_4 271 s, so on the 2 cores that the budget assumes characterisation would take about 7 minutes, within its 10-minute budget. The same sum was 1622 s in the run at commit b07f309 with the same cells, so the figure varies from machine to machine. The run was not repeated on 2 cores. Held to 2 cores with `taskset -c 0,1`, the block flow took 60 s at commit 3b09a21 and the whole sign-off 49 s, both before the logic cells and the kit's block were added.
+The characteriser prints the time of each session. In that run they add up to 384 s for the ten row cells, in 22 sessions of at most 43 s, and 457 s for the five logic tiles, in 16 sessions of at most 46 s, of which the input driver's latch takes 340 s. The table below sets the characterisation of the ten row cells before each grid point became its own transient (commit e581f57) beside that of commit 46e2465, each from an empty store of results. Core time is the sum of the sessions' times. Each run shared the machine with other work, so the figures vary from run to run.
+
+| Run | Before: wall | Before: core | After: wall | After: core |
+|---|---:|---:|---:|---:|
+| ten row cells, 8 cores | 418 s | 1727 s | 50 s | 333 s |
+| ten row cells, 2 cores (`taskset -c 0,1`) | 925 s | 1664 s | 188 s | 375 s |
+| five logic tiles, 2 cores | | | 203 s | 388 s |
+| all fifteen, 2 cores | | | 384 s | 750 s |
+
+The run of the ten row cells alone on 2 cores after the change used the characteriser of commit a5dae3a, whose sessions for the row cells are those of 46e2465. The slowest session fell from 400 s to 42 s, so on 2 cores the library and its tiles fit the 10-minute budget of the architecture.
+
+Held to 2 cores with `taskset -c 0,1`, the block flow took 60 s at commit 3b09a21 and the whole sign-off 49 s, both before the logic cells and the kit's block were added.
 
 The later stages reuse what the earlier ones made. Each characterisation result is stored with a digest of its deck, netlist and code, and the block with a digest of its inputs.
