@@ -97,6 +97,17 @@ def test_a_failed_measurement_in_ngspice_stops_the_run(tmp_path):
         spice.run(deck, tmp_path / "run", "ramp at tt")
 
 
+@pytest.mark.parametrize("line", ["Warning from checkvalid: vector verdict is not available or has zero length.",
+                                  "PPerror: syntax error"])
+def test_a_lost_vector_or_misread_line_stops_the_run(tmp_path, line):
+    print(f"running an ngspice that only warns: {line}")
+    ngspice = tmp_path / "ngspice"
+    ngspice.write_text(f"#!/bin/sh\necho 'verdict = 1'\necho '{line}'\n")
+    ngspice.chmod(0o755)
+    with pytest.raises(CharacterisationError, match=f"ngspice said '{re.escape(line)}'"):
+        spice.run(["* warned", ".end"], tmp_path / "run", "here", ngspice=str(ngspice))
+
+
 def test_missing_ngspice_fails(tmp_path):
     print("running a deck with an ngspice that is not there")
     with pytest.raises(CharacterisationError, match="not found"):
@@ -324,6 +335,42 @@ def test_reader_refuses_values_that_do_not_fit(rows):
     assert ROWS in TABLE_LIBRARY
     with pytest.raises(reader.LibertyError, match="values do not fit the indices"):
         rise_table(TABLE_LIBRARY.replace(ROWS, rows)).table()
+
+
+ONE_INDEX = """library (nokit) {
+    cell (nokit__latch_1) {
+        pin (CLK) {
+            timing () {
+                timing_type : "min_pulse_width";
+                fall_constraint (pulse_width_template) {
+                    index_1("0.02, 0.1, 0.5");
+                    values(VALUES);
+                }
+            }
+        }
+    }
+}
+"""
+
+
+def pulse_table(values):
+    """The pulse width table of a one-index library whose values are given as Liberty text."""
+    text = ONE_INDEX.replace("VALUES", values)
+    return reader.parse(text).one("cell", "nokit__latch_1").one("pin", "CLK").one("timing").one("fall_constraint").table()
+
+
+@pytest.mark.parametrize("values", ['"0.13, 0.18, 0.43"', '"0.13", "0.18", "0.43"'], ids=["one_string", "one_per_row"])
+def test_reader_reads_a_table_of_one_index(values):
+    print(f"reading a pulse width table of one index written as {values}")
+    assert pulse_table(values) == ([0.02, 0.1, 0.5], [], [[0.13], [0.18], [0.43]])
+
+
+@pytest.mark.parametrize("values", ['"0.13, 0.18"', '"0.13, 0.18, 0.43, 0.5"', '"0.13", "0.18"'],
+                         ids=["value_short", "value_over", "row_short"])
+def test_reader_refuses_a_table_of_one_index_that_does_not_fit(values):
+    print(f"reading a pulse width table of three slews whose values are {values}")
+    with pytest.raises(reader.LibertyError, match="values do not fit the indices"):
+        pulse_table(values)
 
 
 @pytest.mark.parametrize("old, new, read", [

@@ -219,7 +219,7 @@ def test_garbled_pulse_width_fails(read, kit):
     changed = copy.deepcopy(read)
     table = timing(liberty_cell(changed, "ss", LATCH), "CLK", "CLK", "min_pulse_width").one("fall_constraint")
     table.complex["values"] = ["0.2, 0.3"]
-    with pytest.raises(datasheets.DatasheetError, match="2 values for 3 indices"):
+    with pytest.raises(datasheets.DatasheetError, match="values do not fit the indices"):
         datasheets.tile_page(LATCH, changed, kit, "0000000", False)
 
 

@@ -280,12 +280,6 @@ def test_a_failed_simulation_stops_the_run(tmp_path):
         sequential.run(TT, tmp_path / "run", SCHEMATIC, ngspice=str(ngspice))
 
 
-def test_a_lost_vector_stops_the_run():
-    print("reading an output where ngspice only warns of a lost vector")
-    with pytest.raises(CharacterisationError, match="not available"):
-        sequential.lost("Warning from checkvalid: vector verdict is not available or has zero length.\n", "here")
-
-
 def test_a_netlist_with_other_ports_is_refused(tmp_path):
     print("reading a netlist whose input driver has no CLK")
     path = tmp_path / "driver.spice"
@@ -484,7 +478,6 @@ def test_searches_in_ngspice(tmp_path):
     for search in (always, never):
         session.search(search)
     output = spice.run(session.lines(), tmp_path, "searches at tt")
-    sequential.lost(output, "searches at tt")
     values = spice.parse(output, session.names, "searches at tt")
     plan = {search["tag"]: search for search in session.plan["searches"]}
 

@@ -336,19 +336,11 @@ def constraint_name(key):
 
 def middle(table, where):
     """(index_1, index_2, value) of a table at the middle of its grid; index_2 is empty for a table of one index."""
-    if "index_2" in table.complex:
+    try:
         index_1, index_2, rows = table.table()
-        return tuple(index_1), tuple(index_2), rows[len(index_1) // 2][len(index_2) // 2]
-
-    # Read a table of one index here, because reader.table takes such a table as one value a row.
-    place = f"{where}, {table.kind} {' '.join(table.names)}"
-    if not table.complex.get("index_1") or not table.complex.get("values"):
-        raise DatasheetError(f"{place}: not a table")
-    index_1 = [reader.finite(value, place) for value in table.complex["index_1"][0].split(",")]
-    values = [reader.finite(value, place) for row in table.complex["values"] for value in row.split(",")]
-    if len(values) != len(index_1):
-        raise DatasheetError(f"{place}: {len(values)} values for {len(index_1)} indices")
-    return tuple(index_1), (), values[len(index_1) // 2]
+    except reader.LibertyError as error:
+        raise DatasheetError(f"{where}: {error}") from None
+    return tuple(index_1), tuple(index_2), rows[len(index_1) // 2][len(index_2) // 2 if index_2 else 0]
 
 
 def latch_of(cell, where):

@@ -48,7 +48,9 @@ class Group:
         return finite(self.attributes[attribute], f"{self.kind} {' '.join(self.names)}, {attribute}")
 
     def table(self):
-        """(index_1, index_2, rows) of a table group."""
+        """(index_1, index_2, rows) of a table group.
+
+        A table of one index, written as the kit writes it with all its values in one string, gives one value a row."""
         where = f"{self.kind} {' '.join(self.names)}"
         try:
             index_1 = [finite(value, where) for value in self.complex["index_1"][0].split(",")]
@@ -56,6 +58,8 @@ class Group:
             rows = [[finite(value, where) for value in row.split(",")] for row in self.complex["values"]]
         except (KeyError, IndexError) as error:
             raise LibertyError(f"{where}: not a table ({error})") from None
+        if not index_2 and len(rows) == 1 and len(index_1) > 1:
+            rows = [[value] for value in rows[0]]
         if len(rows) != len(index_1) or any(len(row) != max(1, len(index_2)) for row in rows):
             raise LibertyError(f"{where}: values do not fit the indices")
         return index_1, index_2, rows

@@ -3,7 +3,6 @@
 import argparse
 import hashlib
 import math
-import re
 import sys
 import time
 from pathlib import Path
@@ -33,15 +32,8 @@ CONSTRAINT_SLEWS_NS = (SLEWS_NS[0], SLEWS_NS[MIDDLE[0]], SLEWS_NS[-1])
 CONSTRAINT_MIDDLE = 1
 CONSTRAINT_LOAD_PF = LOADS_PF[MIDDLE[1]]
 
-# Thresholds as the rest of the library: delay at 50%, slew from 20% to 80%
-DELAY_THRESHOLD = 0.5
-SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-
 # An output works when it enters this share of the supply around its right rail and stays there.
 BAND_SHARE = 0.1
-
-# A table's output is settled within this share of the supply at the end of its window.
-SETTLED_SHARE = 0.02
 
 # Times in ns. Settling follows the load; the margins bracket each search with room to spare at ss.
 LEAD_NS = 0.2
@@ -70,13 +62,11 @@ PARTS = 4
 # since most of the hold's runs are the setup's.
 PAIR_RUNS = 1.2
 
-# ngspice lines that mean a vector, a measurement or a line was lost without a line that starts with 'error'
-LOST = re.compile(r"(not available|no such vector|syntax error|undefined|not found)", re.I)
 
 
 def ramp(slew_ns):
     """Time in s of a straight ramp from 0 to 100% for a slew from 20% to 80%."""
-    return slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    return slew_ns * 1e-9 / (job.SLEW_HIGH - job.SLEW_LOW)
 
 
 def settle(load_pf):
@@ -217,8 +207,8 @@ class Deck:
         """Delay, slew and end level of both outputs, and the charges, for one input edge.
 
         way is the direction of LIT_T; LIT_C goes the other way."""
-        half = DELAY_THRESHOLD * self.vdd
-        low, high = SLEW_LOW * self.vdd, SLEW_HIGH * self.vdd
+        half = job.DELAY_THRESHOLD * self.vdd
+        low, high = job.SLEW_LOW * self.vdd, job.SLEW_HIGH * self.vdd
         node = {"D": "d", "CLK": "clk"}[pin]
         input_way = way if pin == "D" else "fall"
         for output, node_out in (("LIT_T", "lit_t"), ("LIT_C", "lit_c")):
@@ -680,7 +670,7 @@ def searched(values, search, where):
 
 
 def settled(level, target, vdd, place):
-    if abs(level - target) > SETTLED_SHARE * vdd:
+    if abs(level - target) > job.SETTLED_SHARE * vdd:
         raise CharacterisationError(f"{place}: output at {level:.3f} V, not settled at {target:g} V at the end of its window")
 
 
@@ -789,13 +779,6 @@ def read(values, session, where):
     return result
 
 
-def lost(output, where):
-    """Stop on an ngspice line that reports a lost vector or a misread line, which ngspice does not call an error."""
-    for line in output.splitlines():
-        if LOST.search(line):
-            raise CharacterisationError(f"{where}: ngspice said '{line.strip()}'")
-
-
 def inputs_key(planned, netlist):
     """A digest of everything a result depends on: the decks of its parts, the netlist and the code."""
     digest = hashlib.sha256()
@@ -811,7 +794,6 @@ def simulate(corner, part, folder, ngspice="ngspice"):
     """Run one part in its own folder under the corner's folder and return its parsed values."""
     where = f"{CELL} at {corner.name}, part {part.number + 1} of {part.count}"
     output = spice.run(part.lines, Path(folder) / f"part{part.number + 1}", where, ngspice)
-    lost(output, where)
     return spice.parse(output, part.names, where)
 
 

@@ -9,6 +9,9 @@ from uplatile.characterise import corners
 # Lines that ngspice prints for a measurement or a print of one value
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.I)
 
+# Lines that report a lost vector or a misread line, which ngspice only warns of
+LOST = re.compile(r"(not available|no such vector|syntax error|undefined|not found)", re.I)
+
 
 class CharacterisationError(RuntimeError):
     """A simulation or measurement that failed; the message names the cell, corner and point."""
@@ -78,6 +81,6 @@ def run(deck, folder, where, ngspice="ngspice"):
     if done.returncode != 0:
         raise CharacterisationError(f"{where}: ngspice exited with {done.returncode}; see {folder / 'run.out'}")
     for line in output.splitlines():
-        if re.match(r"^\s*(error|.*\bfatal\b|.*timestep too small)", line, re.I):
+        if re.match(r"^\s*(error|.*\bfatal\b|.*timestep too small)", line, re.I) or LOST.search(line):
             raise CharacterisationError(f"{where}: ngspice said '{line.strip()}'; see {folder / 'run.out'}")
     return output
