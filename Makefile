@@ -7,19 +7,20 @@ CELL ?=
 SIGNOFF ?= signoff
 PLA_CASE ?= tests/cases/wake_4x6x3.pla
 
-.PHONY: all library extract gds views docs block pla pla-study check venv requirements clean
+.PHONY: all library extract gds macro-gds views docs block pla pla-study check venv requirements clean
 
 # Library, macro and block: layouts, extracted netlists, views with Liberty, the macro's netlist and the routed block under build/
 all: library pla block
 
 library: $(PYTHON)
 	$(PYTHON) -m uplatile.build views
+	$(PYTHON) -m uplatile.pla views $(PLA_CASE)
 	$(MAKE) extract
 	$(PYTHON) -m uplatile.characterise --to build/views
 
-# Extract every row cell and logic tile, and the kit cells that the leakage bench compares, with the command that sign-off uses
+# Extract every row cell, logic tile and the macro, and the kit cells that the leakage bench compares, with the command that sign-off uses
 extract: $(PYTHON)
-	$(SIGNOFF) extract signoff/uplatile.toml $$($(PYTHON) -m uplatile.build names) \
+	$(SIGNOFF) extract signoff/uplatile.toml $$($(PYTHON) -m uplatile.build names) $$($(PYTHON) -m uplatile.pla name $(PLA_CASE)) \
 	    $$($(PYTHON) -c 'from uplatile import leakage; print(*leakage.kit_cells())')
 
 $(PYTHON): requirements.txt
@@ -34,9 +35,14 @@ venv: $(PYTHON)
 gds: $(PYTHON)
 	$(PYTHON) -m uplatile.build gds $(CELL)
 
+# The first macro's layout alone, as a planted fault's build does
+macro-gds: $(PYTHON)
+	$(PYTHON) -m uplatile.pla gds $(PLA_CASE)
+
 # Renew the committed views from the layouts, schematics and a fresh characterisation
 views: $(PYTHON)
 	$(PYTHON) -m uplatile.build views --to views
+	$(PYTHON) -m uplatile.pla views $(PLA_CASE) --to views
 	$(MAKE) extract
 	$(PYTHON) -m uplatile.characterise --to views
 
@@ -57,7 +63,7 @@ docs: library block pla-study
 	$(PYTHON) -m uplatile.sizing
 	$(PYTHON) -m uplatile.leakage
 	$(PYTHON) -m uplatile.effort
-	$(PYTHON) -m uplatile.pictures --block build/block/6_final.gds
+	$(PYTHON) -m uplatile.pictures --block build/block/6_final.gds --macro build/gds/$$($(PYTHON) -m uplatile.pla name $(PLA_CASE)).gds
 	$(PYTHON) -m uplatile.datasheets
 	$(PYTHON) -m uplatile.block page
 

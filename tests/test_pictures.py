@@ -216,7 +216,7 @@ def test_missing_boundary_fails(tmp_path):
 def test_script_draws_every_tile(tmp_path):
     print(f"running the script into {tmp_path}")
     assert pictures.main(["--to", str(tmp_path)]) == 0
-    for name in tiles.GENERATORS:
+    for name in {**tiles.GENERATORS, **tiles.PLANE}:
         target = tmp_path / f"{name}.png"
         data = target.read_bytes()
         read = lay.PixelBuffer.read_png(str(target))
@@ -224,3 +224,45 @@ def test_script_draws_every_tile(tmp_path):
         print(f"{name}: {read.width()} by {read.height()} px, {len(data)} bytes, {len(colours)} colours")
         assert f"from build/gds/{name}.gds".encode() in data
         assert read.height() == pictures.CELL_HEIGHT and len(colours) > 1
+
+
+# PLA plane tiles
+
+def test_tap_shows_its_power_stacks():
+    name = "uplatile_pla__tap_2"
+    path = pictures.GDS / f"{name}.gds"
+    print(f"drawing {name} with the plane tiles' layers and with the logic tiles' layers")
+    properties = pictures.layer_properties()
+    drawn = pictures.drawn(path, pictures.PLANE_LAYERS, properties, cell=name)
+    print(f"drawn layers: {', '.join(drawn)}")
+    assert "via2.drawing" in drawn and "met3.drawing" in drawn
+
+    # The via2 and met3 of the power stacks change the picture
+    plane = pictures.render(path, pictures.PLANE_LAYERS, properties, cell=name, height=pictures.CELL_HEIGHT)
+    logic = pictures.render(path, pictures.TILE_LAYERS, properties, cell=name, height=pictures.CELL_HEIGHT)
+    assert (plane.width(), plane.height()) == (logic.width(), logic.height())
+    assert plane.to_bytes() != logic.to_bytes()
+
+
+def test_crosspoint_draws_no_well_or_met3():
+    name = "uplatile_pla__and_present"
+    path = pictures.GDS / f"{name}.gds"
+    print(f"listing the drawn layers of {name}, which has no rails, wells or power stacks")
+    drawn = pictures.drawn(path, pictures.PLANE_LAYERS, pictures.layer_properties(), cell=name)
+    print(f"drawn layers: {', '.join(drawn)}")
+    assert "met2.drawing" in drawn and "poly.drawing" in drawn
+    assert not {"nwell.drawing", "tap.drawing", "via2.drawing", "met3.drawing"} & set(drawn)
+
+
+def test_script_stops_without_a_plane_tile(tmp_path, monkeypatch):
+    name = "uplatile_pla__clock_turn"
+    print(f"running the script with every GDS but that of {name}")
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    for path in pictures.GDS.glob("*.gds"):
+        if path.stem != name:
+            (folder / path.name).symlink_to(path)
+    monkeypatch.setattr(pictures, "GDS", folder)
+    with pytest.raises(pictures.PictureError, match=re.escape(f"{folder / name}.gds: no such file")):
+        pictures.main(["--to", str(tmp_path / "images")])
+    assert not (tmp_path / "images").exists()

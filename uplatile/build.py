@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATORS = {**cells.GENERATORS, **tiles.GENERATORS}
 
 
-def write_gds(name, folder):
+def write_gds(name, folder, generators=GENERATORS):
     """Draw one cell and write its GDS. Returns the drawn cell."""
-    drawn = GENERATORS[name]()
+    drawn = generators[name]()
     drawn.component.flatten()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"
@@ -45,6 +45,11 @@ def main(argv=None):
     if args.what == "views":
         from uplatile import views
         views.write_all(drawn, ROOT / args.to)
+
+        # Plane tiles: a LEF and, where they have devices, a CDL
+        if not args.cells:
+            plane = {name: write_gds(name, ROOT / "build" / "gds", tiles.PLANE) for name in tiles.PLANE}
+            views.write_plane(plane, ROOT / args.to)
     return 0
 
 

@@ -1,15 +1,24 @@
 """Cell datasheets"""
 
+import dataclasses
 import json
 import math
 import os
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
-from uplatile import cells, pictures, template, tiles
+import klayout.db as db
+
+from uplatile import cells, pictures, pla, template, tiles, views
 from uplatile.characterise import corners, job, reader
+from uplatile.layers import LAYER
+from uplatile.pla import layout as macro_layout
+from uplatile.pla import netlist
+from uplatile.pla import tiles as schematics
 from uplatile.revision import relative, revision
+from uplatile.tiles import floorplan, frame
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "python -m uplatile.datasheets"
@@ -17,7 +26,12 @@ FOLDER = ROOT / "doc" / "datasheets"
 LEAKAGE = ROOT / "build" / "leakage" / "leakage.json"
 IMAGES = ROOT / "doc" / "images"
 GDS = pictures.GDS
+CELLS = ROOT / "cells"
 KIT_LEF = "sky130_fd_sc_hd.lef"
+
+# Page of the plane tiles, and the personality of the first macro, whose variants it lists
+PLANE_PAGE = FOLDER / "plane_tiles.md"
+FIRST_CASE = ROOT / "tests" / "cases" / "wake_4x6x3.pla"
 
 # Kit cell beside each of ours
 KIT = {
@@ -70,6 +84,53 @@ TILE_PURPOSE = {
     "uplatile_pla__delay_and": "is the last stage of the delay chain, the AND with CLK that drives clk_or, the clock of the OR plane. "
                                "It drives Y with A & CLK through a NAND of A and CLK and an inverter of several fingers.",
 }
+
+# What each plane tile does in the macro, in a sentence
+PLANE_PURPOSE = {
+    "uplatile_pla__and_present": "is an AND crosspoint with its nfet. It pulls the product line PROD to the column's foot "
+                                 "FOOT while the literal line LIT is high.",
+    "uplatile_pla__and_empty": "is an AND crosspoint without a device. It draws the same metal and vias as the present "
+                               "one, so that a line's load does not depend on the personality.",
+    "uplatile_pla__or_present": "is an OR crosspoint with its nfet. It pulls the OR line SUM to the row's foot FOOT while "
+                                "the buffered product line PROD_BUF is high.",
+    "uplatile_pla__or_empty": "is an OR crosspoint without a device. It draws the same metal and via as the present one, "
+                              "so that a line's load does not depend on the personality.",
+    "uplatile_pla__precharge_column": "heads a product column. While CLK, the AND plane's clock, is low its pfet precharges "
+                                      "the product line LINE, and while CLK is high its nfet holds the column's foot FOOT "
+                                      "at VGND. CLK_FEED carries the macro's clock past the column to the delay chain.",
+    "uplatile_pla__interplane_buffer": "drives the buffered product line PROD_BUF with the product line PROD through two "
+                                       "inverters, and holds PROD high with a keeper gated by the first inverter's output "
+                                       "PROD_N.",
+    "uplatile_pla__precharge_row": "is the precharge of an OR row, at the OR plane's right end. While CLK, the OR "
+                                   "plane's clock, is low its pfet precharges the OR line LINE, and while CLK is high "
+                                   "its nfet holds the row's foot FOOT at VGND.",
+    "uplatile_pla__or_keeper": "holds the OR line SUM high against the leakage of its off crosspoints, with a keeper "
+                               "gated by a small inverter of SUM.",
+    "uplatile_pla__tap_2": "ties the wells and carries a power via stack from each rail up to met3, where the macro's "
+                           "straps tie the rails. It is the tap column of the inter-plane buffers, where no lane crosses.",
+    "uplatile_pla__tap_2_lanes": "is the tap with two met1 lanes across it, LANE_LOW and LANE_HIGH, which carry a band's "
+                                 "literal, clock or OR lines through the tap columns of the planes.",
+    "uplatile_pla__clock_turn": "takes clk_or from the delay chain's final AND on met1 and turns it onto met2 towards "
+                                "the inter-plane buffers, where the clock return carries it back to the OR rows. It ties "
+                                "its wells and carries power via stacks as a tap does.",
+}
+
+# Variants that the assembler draws for each macro, each as the name of one of a given width, its generator and what
+# varies
+VARIANTS = (
+    (lambda sites: macro_layout.tap(sites, False), "`uplatile.tiles.taps.tap`",
+     "The width. The power via stacks stay centred on it."),
+    (lambda sites: macro_layout.tap(sites, True), "`uplatile.tiles.taps.tap` with lanes",
+     "The width. The lanes cross the whole width, and the power via stacks stay centred on it."),
+    (macro_layout.clock_return, "`uplatile.tiles.heads.clock_return`",
+     "The width, which spans the delay chain and the clock turn above it, and the place where CLK_OR enters at the top "
+     "edge, under the clock turn's met2. CLK_OR leaves at the bottom edge at the same place in every macro, over the "
+     "precharge_row tiles."),
+)
+
+# Supplies of a schematic that a plane tile may leave undrawn where they meet no drain, gate or source, since the
+# substrate carries them to the bodies
+SUBSTRATE = ("VGND",)
 
 # Delay and slew tables of an arc, with their column headings
 ARC_TABLES = (("cell_rise", "Rise delay (ps)"), ("cell_fall", "Fall delay (ps)"),
@@ -569,6 +630,362 @@ def tile_page(name, libraries, kit_size, commit, dirty):
     return "\n".join(lines) + "\n"
 
 
+# Plane tiles
+
+def um(value):
+    """A length in um as the page prints it."""
+    return f"{round(value, 3):g}"
+
+
+@dataclasses.dataclass
+class Drawn:
+    """What the page reads from a tile's generator: its name, its size in um and its pins dictionary."""
+
+    name: str
+    width: float
+    height: float
+    pins: dict
+
+
+def draw(generator):
+    """Draw a tile and keep what the page reads from it.
+
+    Delete the drawn cell afterwards, because gdsfactory refuses a second cell of one name in a process, and the
+    build or a test may draw the tile again."""
+    tile = generator()
+    drawn = Drawn(tile.name, tile.width, tile.height, tile.pins)
+    tile.component.delete()
+    return drawn
+
+
+def plane_schematic(name):
+    """The schematic of a plane tile from cells/, or None for a wire tile, whose name uplatile.pla.tiles does not make."""
+    try:
+        schematics.parse(name)
+    except schematics.TileError:
+        return None
+    path = CELLS / f"{name}.spice"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; run python -m uplatile.pla tiles {relative(FIRST_CASE)}")
+    try:
+        circuit = views.Schematic(path)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
+    if circuit.name != name:
+        raise DatasheetError(f"{path}: the subcircuit is {circuit.name}, not {name}")
+    return circuit
+
+
+def device_rows(circuit):
+    """(model, W, L, count) of the schematic's devices, in the order of their first line."""
+    counts = Counter()
+    for device in circuit.devices:
+        values = device["values"]
+        if len(device["nets"]) != 4 or "w" not in values or "l" not in values:
+            raise DatasheetError(f"{circuit.path}: device {device['name']} is not a transistor with four nets, a W and an L")
+        try:
+            size = (float(values["w"]), float(values["l"]))
+        except ValueError:
+            raise DatasheetError(f"{circuit.path}: device {device['name']} has W {values['w']!r} and L {values['l']!r}, "
+                                 "not numbers") from None
+        counts[(device["model"], *size)] += 1
+    return [(model, width, length, count) for (model, width, length), count in counts.items()]
+
+
+def meeting(box, width, height):
+    """Where a port's shape meets the edges of a tile of the given size, in words."""
+    x0, y0, x1, y1 = box
+    left, right = x0 <= 1e-6, x1 >= width - 1e-6
+    bottom, top = y0 <= 1e-6, y1 >= height - 1e-6
+    across = f"centred at y {um((y0 + y1) / 2)}, {um(y1 - y0)} um wide"
+    along = f"centred at x {um((x0 + x1) / 2)}, {um(x1 - x0)} um wide"
+    if left and right and bottom != top:
+        return f"along the {'bottom' if bottom else 'top'} edge, from y {um(y0)} to {um(y1)}"
+    if (left or right) and not (bottom or top):
+        return f"the {'left and right edges' if left and right else 'left edge' if left else 'right edge'}, {across}"
+    if (bottom or top) and not (left or right):
+        return f"the {'bottom and top edges' if bottom and top else 'bottom edge' if bottom else 'top edge'}, {along}"
+    edges = [edge for edge, hit in (("left", left), ("right", right), ("bottom", bottom), ("top", top)) if hit]
+    span = f"from x {um(x0)} to {um(x1)} and y {um(y0)} to {um(y1)}"
+    return f"the {described_numbers(edges)} edges, {span}" if edges else f"no edge, {span}"
+
+
+def port_table(pins, width, height):
+    """Rows of a port table from a generator's pins dictionary, one row for each shape."""
+    lines = ["| Port | Layer | Direction | Where it meets the edge |", "|---|---|---|---|"]
+    for net, entry in pins.items():
+        for index, (layer, box) in enumerate(entry["shapes"]):
+            first = index == 0
+            lines.append(f"| {net if first else ''} | {layer} | {entry['direction'].lower() if first else ''} | "
+                         f"{meeting(box, width, height)} |")
+    return lines
+
+
+def drawn_in(gds, name, pins):
+    """Refuse a port of the generator that the tile's GDS does not draw: each shape on its metal's pin layer, with a
+    label of its net inside."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise DatasheetError(f"{gds}: KLayout can't read it ({error})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise DatasheetError(f"{gds}: no cell {name}")
+
+    def shapes(layer):
+        index = layout.find_layer(*layer)
+        return [] if index is None else cell.begin_shapes_rec(index).each()
+
+    purposes = {"met1": (LAYER.MET1_PIN, LAYER.MET1_LABEL), "met2": (LAYER.MET2_PIN, LAYER.MET2_LABEL)}
+    for net, entry in pins.items():
+        for layer, box in entry["shapes"]:
+            pin, label = purposes[layer]
+            wanted = db.DBox(*box).to_itype(layout.dbu)
+            covered = db.Region([found.shape().polygon.transformed(found.trans()) for found in shapes(pin)
+                                 if found.shape().polygon is not None])
+            labels = [found.shape().text.transformed(found.trans()) for found in shapes(label) if found.shape().is_text()]
+            labelled = any(text.string == net and wanted.contains(db.Point(text.trans.disp.x, text.trans.disp.y))
+                           for text in labels)
+            if not (db.Region(wanted) - covered).is_empty() or not labelled:
+                raise DatasheetError(f"{gds}: port {net} of {name} is not drawn on {layer} at {box}; "
+                                     "run python -m uplatile.build views")
+
+
+def inner_ports(parts, macro_ports):
+    """{tile: ports that the macro's netlist ties, in every instance of the tile, to a net that no other instance
+    and no macro port meets}."""
+    uses = Counter()
+    placed = []
+    for _, lines in parts:
+        for line in lines:
+            words = line.split()
+            placed.append((words[-1], words[1:-1]))
+            uses.update(set(words[1:-1]))
+    found = {}
+    for tile, nets in placed:
+        inner = {port for port, net in zip(schematics.ports(tile), nets) if uses[net] == 1 and net not in macro_ports}
+        found[tile] = found[tile] & inner if tile in found else inner
+    return found
+
+
+def plane_section(name, drawn, inner):
+    """(lines of the section of one plane tile, (sites, width, height, device count)).
+
+    drawn is what draw() keeps of the tile's generator. inner names the schematic's ports that stay inside the tile
+    in the macro, which the tile need not draw."""
+    if name not in PLANE_PURPOSE:
+        raise DatasheetError(f"{name}: uplatile.datasheets gives no purpose for the tile")
+    setup = template.load()
+    if drawn.name != name:
+        raise DatasheetError(f"the generator of {name} draws {drawn.name}")
+
+    # Layout, outline and ports against the generator
+    gds = GDS / f"{name}.gds"
+    picture = IMAGES / f"{name}.png"
+    properties = pictures.layer_properties()
+    shown = pictures.drawn(gds, pictures.PLANE_LAYERS, properties, cell=name)
+    outline = pictures.boundary(gds, properties, cell=name)
+    if not picture.is_file():
+        raise DatasheetError(f"{picture}: no such file; run {pictures.GENERATOR}")
+    width, height = outline.width(), outline.height()
+    if abs(width - drawn.width) > 1e-6 or abs(height - drawn.height) > 1e-6:
+        raise DatasheetError(f"{gds}: {name} is {width:g} by {height:g} um, but its generator draws {drawn.width:g} by "
+                             f"{drawn.height:g} um; run python -m uplatile.build views")
+    if not template.whole(width, setup.site_width):
+        raise DatasheetError(f"{gds}: {name} is {width:g} um wide, not a whole number of {setup.site_width:g} um sites")
+    drawn_in(gds, name, drawn.pins)
+
+    # Schematic, which a wire tile lacks, so it must draw no poly
+    circuit = plane_schematic(name)
+    if circuit is None and "poly.drawing" in shown:
+        raise DatasheetError(f"{gds}: {name} draws poly, but uplatile.pla.tiles makes no schematic for it")
+    devices = device_rows(circuit) if circuit else []
+
+    # Purpose and picture
+    lines = [f"## {name}", "", f"{name} {PLANE_PURPOSE[name]}", "",
+             f"![{name} layout](../images/{name}.png)", "",
+             f"The picture shows {pictures.described(shown)} in the kit's KLayout colours, "
+             f"and `{pictures.GENERATOR}` draws it from `{relative(gds)}`."]
+    absent = [layer.split(".")[0] for layer in pictures.PLANE_LAYERS if layer not in shown]
+    if absent:
+        lines[-1] += f" The tile draws no {either(absent)}."
+    lines.append("")
+
+    # Ports from the generator
+    lines += ["### Ports", ""] + port_table(drawn.pins, width, height) + [""]
+
+    # Ports of one view only
+    if circuit is None:
+        lines += ["The tile has no device, so it has no schematic and no instance in the macro's netlist. Its ports are "
+                  "the rails and lines that it carries, and the macro's nets run through them.", ""]
+    else:
+        schematic_path = relative(circuit.path)
+        for port in circuit.ports:
+            if port in drawn.pins:
+                continue
+            terminals = [device for device in circuit.devices if port in device["nets"][:3]]
+            bodies = [device for device in circuit.devices if device["nets"][3:] == [port]]
+            if port in SUBSTRATE and not terminals:
+                lines += [f"{port} of the schematic ties only the bodies of the tile's devices, which the substrate "
+                          "carries, so the tile draws no rail for it." if bodies else
+                          f"{port} of the schematic meets no device in this tile, so the tile draws no rail for it.", ""]
+            elif port in inner:
+                lines += [f"{port} is a port of the schematic only. In the macro's netlist it meets no other tile, so the "
+                          "tile keeps it inside, and the netlist names it so that a testbench can probe it.", ""]
+            else:
+                raise DatasheetError(f"{name}: port {port} of {schematic_path} is not drawn")
+        for port in drawn.pins:
+            if port not in circuit.ports:
+                lines += [f"{port} is a port of the layout only. It carries a line of the macro across the tile and "
+                          "meets no device of the schematic.", ""]
+
+    # Devices from the schematic
+    lines += ["### Devices", ""]
+    if circuit is None:
+        lines += ["None. The tile has no schematic.", ""]
+    elif not devices:
+        lines += [f"None. The schematic, `{relative(circuit.path)}`, holds no device.", ""]
+    else:
+        lines += [f"The devices are those of the schematic, `{relative(circuit.path)}`.", "",
+                  "| Model | W (um) | L (um) | Count |", "|---|---:|---:|---:|"]
+        lines += [f"| {model} | {um(device_width)} | {um(length)} | {count} |"
+                  for model, device_width, length, count in devices]
+        lines.append("")
+
+    # Size from the outline
+    sites = round(width / setup.site_width)
+    lines += ["### Size", "", f"The size is the tile's boundary in `{relative(gds)}`, in sites of {setup.site_width:g} um.", "",
+              "| Sites | Width (um) | Height (um) | Area (um2) |", "|---:|---:|---:|---:|",
+              f"| {sites} | {width:.2f} | {height:.2f} | {width * height:.4f} |", ""]
+    return lines, (sites, width, height, sum(count for *_, count in devices))
+
+
+def first_macro():
+    """(personality, sizes, plan, widths of the fixed tiles in sites, netlist parts) of the first macro.
+
+    Its drivers are those of uplatile.tiles.GENERATORS, and the fixed tiles' widths are their boundaries in build/gds."""
+    try:
+        personality = pla.read(FIRST_CASE)
+    except pla.PersonalityError as error:
+        raise DatasheetError(str(error)) from None
+    drives = {}
+    for name in tiles.GENERATORS:
+        tile, fingers = schematics.parse(name)
+        if fingers is not None:
+            drives[tile] = fingers
+    if set(drives) != set(schematics.SIZED):
+        raise DatasheetError(f"uplatile.tiles.GENERATORS sizes {', '.join(drives) or 'no tile'}, not one each of "
+                             f"{', '.join(schematics.SIZED)}")
+    sizes = netlist.Sizes(drives["clock_driver"], drives["output_inverter"])
+    setup = template.load()
+    properties = pictures.layer_properties()
+    widths = {}
+    for name in macro_layout.fixed_tiles(sizes):
+        width = pictures.boundary(GDS / f"{name}.gds", properties, cell=name).width()
+        if not template.whole(width, setup.site_width):
+            raise DatasheetError(f"{GDS / f'{name}.gds'}: {name} is {width:g} um wide, not a whole number of sites")
+        widths[name] = round(width / setup.site_width)
+    try:
+        plan = macro_layout.plan(personality, sizes, widths)
+        parts = netlist.instances(personality, sizes)
+    except (macro_layout.LayoutError, netlist.NetlistError) as error:
+        raise DatasheetError(str(error)) from None
+    return personality, sizes, plan, widths, parts
+
+
+def variant_lines(plan, sizes, widths):
+    """The section on the tiles that the assembler draws for each macro, with those of the given plan."""
+    setup = template.load()
+    turn = widths[f"{schematics.PREFIX}clock_turn"]
+    copies = Counter(placement.tile for placement in plan.placements)
+    lines = ["## Tiles that each macro makes", "",
+             "Some tiles depend on the macro's width, so the assembler, `uplatile.pla.layout`, draws them for each macro "
+             "into `build/pla/tiles` with the same generators as the fixed tiles and names them by their width in sites. "
+             "A tap with lanes fills the gap between the clock driver and the AND plane's first tap column in the head "
+             "band, and another fills each OR band between or_keeper and the output inverter, up to the width of the "
+             "head band. The clock return lies in the inter-plane buffers' two bands, under the delay chain and the "
+             "clock turn.", "",
+             "| Tile | Generator | What varies |", "|---|---|---|"]
+    lines += [f"| {maker('<sites>')} | {source} | {varies} |" for maker, source, varies in VARIANTS]
+    driver_names = (schematics.name("clock_driver", sizes.clock_fingers), schematics.name("output_inverter", sizes.output_fingers))
+    lines += ["", f"The first macro, {plan.name}, is built from `{relative(FIRST_CASE)}` with {driver_names[0]}, "
+                  f"{driver_names[1]} and {sizes.stages} delay stages. It is {plan.sites} sites wide and makes these tiles.", "",
+              "| Tile | Sites | Width (um) | Height (um) | Copies in the macro |", "|---|---:|---:|---:|---:|"]
+    notes = []
+    for name, sites in sorted(plan.widths.items()):
+        if name in widths or name in tiles.PLANE:
+            continue
+        if not any(maker(sites) == name for maker, _, _ in VARIANTS):
+            raise DatasheetError(f"{plan.name}: the plan makes {name}, which the page does not describe")
+        try:
+            drawn = draw(macro_layout.tile_generator(name, turn))
+        except (macro_layout.LayoutError, ValueError) as error:
+            raise DatasheetError(f"{plan.name}: {name} can't be drawn ({error})") from None
+        if round(drawn.width / setup.site_width) != sites:
+            raise DatasheetError(f"{plan.name}: {name} is drawn {drawn.width:g} um wide, not {sites} sites")
+        lines.append(f"| {name} | {sites} | {drawn.width:.2f} | {drawn.height:.2f} | {copies[name]} |")
+        if name == macro_layout.clock_return(sites):
+            notes += ["", f"The ports of {name} are these.", ""] + port_table(drawn.pins, drawn.width, drawn.height)
+    return lines + notes + [""]
+
+
+def plane_page(commit, dirty):
+    """The page of the plane tiles of uplatile.tiles.PLANE, in their order, and the tiles that each macro makes."""
+    personality, sizes, plan, widths, parts = first_macro()
+    inner = inner_ports(parts, set(netlist.ports(personality)))
+    setup = template.load()
+    column = floorplan.COLUMN_SITES * setup.site_width
+    band = frame.TRACKS * setup["grid.track_pitch"]
+    sections, summary = [], []
+    for name, generator in tiles.PLANE.items():
+        section, row = plane_section(name, draw(generator), inner.get(name, set()))
+        sections += section
+        summary.append((name, *row))
+
+    lines = [f"<!-- Generated by {GENERATOR} on commit {commit}{' with uncommitted changes' if dirty else ''} "
+             f"from cells, build/gds, doc/images, uplatile.tiles and the plan of {relative(FIRST_CASE)}; do not edit. -->", "",
+             "# PLA plane tiles", "",
+             "The plane tiles are the tiles of the PLA macro that repeat with its personality or fill its bands. They are "
+             "the AND and OR crosspoints, the heads of the product columns and OR rows, the inter-plane buffer, the OR "
+             "keeper, and the wire tiles that carry the rails and lines through the tap columns and turn the OR plane's "
+             "clock. [The PLA macro guide](../pla.md) describes the circuit and the logic tiles, which have pages of "
+             "their own.", "",
+             "## Placement", "",
+             "The assembler, `uplatile.pla.layout`, places the tiles by abutment and draws no routing between them. Each "
+             "port meets a tile edge at a fixed place, so a tile connects to its neighbour where their edges touch. "
+             f"Every column tile, the AND and OR crosspoints, precharge_column and interplane_buffer, is "
+             f"{floorplan.COLUMN_SITES} sites ({um(column)} um) wide, so the product columns of both planes and their "
+             f"heads line up on one pitch. A tap column of {floorplan.TAP_SITES} sites stands at each end of a plane and "
+             f"after every {floorplan.TAP_EVERY} product columns.", "",
+             f"A band is {um(band)} um high. The AND crosspoint is {um(floorplan.AND_HEIGHT)} um high, one literal row, "
+             "and the inter-plane buffer two bands. Places on this page are in um from the tile's left and bottom edges "
+             "in its own drawing, before the assembler flips it in alternate bands. The lines that cross the tiles are "
+             f"{um(floorplan.LINE_WIDTH)} um wide where they meet an edge.", "",
+             "| Line | Layer | Place |", "|---|---|---|",
+             f"| product line (PROD, and LINE of precharge_column) | met2 | x {um(floorplan.PROD_X)} of a column |",
+             f"| buffered product line (PROD_BUF) | met2 | x {um(floorplan.PROD_BUF_X)} of a column |",
+             f"| foot of a product column (FOOT) | met2 | x {um(floorplan.FOOT_X)} of a column |",
+             f"| lanes of a band (LIT, SUM, FOOT of an OR row, the clocks) | met1 | y {um(frame.ROWS[0])} and "
+             f"{um(frame.ROWS[1])} of a band |",
+             f"| clk_or down the OR rows (CLK of precharge_row) | met2 | x {um(floorplan.PRECHARGE_ROW_CLOCK_X)} of "
+             "precharge_row |", "",
+             "## Sign-off and views", "",
+             "The plane tiles are signed off in the macro, not alone. The macro's drc checks each tile beside its "
+             "neighbours, and its lvs compares the flattened macro with the netlist writer's CDL. Until the macro is "
+             "signed off, `signoff/pending` lists it. A lone crosspoint has "
+             "no function to characterise, so the plane tiles have no Liberty, no Verilog and no timing. They are "
+             "described by their CDL and their place in the macro. `python -m uplatile.build views` writes each tile's "
+             "LEF into `build/views/lef` and, for a tile with a schematic in `cells/`, its CDL into `build/views/cdl`.", "",
+             "## Tiles", "",
+             "| Tile | Sites | Width (um) | Height (um) | Devices |", "|---|---:|---:|---:|---:|"]
+    lines += [f"| {name} | {sites} | {width:.2f} | {height:.2f} | {count} |" for name, sites, width, height, count in summary]
+    lines.append("")
+    lines += sections
+    lines += variant_lines(plan, sizes, widths)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
 def main(argv=None):
     commit, dirty = revision()
     read = libraries()
@@ -584,6 +1001,8 @@ def main(argv=None):
         path = FOLDER / f"{name}.md"
         path.write_text(tile_page(name, read, kit_size, commit, dirty))
         print(f"wrote {path.relative_to(ROOT)}")
+    PLANE_PAGE.write_text(plane_page(commit, dirty))
+    print(f"wrote {PLANE_PAGE.relative_to(ROOT)}")
     return 0
 
 

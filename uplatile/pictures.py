@@ -24,6 +24,10 @@ CELL_LAYERS = ("nwell.drawing", "diff.drawing", "tap.drawing", "poly.drawing", "
 TILE_LAYERS = CELL_LAYERS + ("via.drawing", "met2.drawing")
 BLOCK_LAYERS = TILE_LAYERS + ("via2.drawing", "met3.drawing", "via3.drawing", "met4.drawing", "via4.drawing",
                               "met5.drawing")
+MACRO_LAYERS = TILE_LAYERS + ("via2.drawing", "met3.drawing")
+
+# Plane tiles take the macro's layers, because the power via stacks of the taps reach met3.
+PLANE_LAYERS = MACRO_LAYERS
 BOUNDARY = "prBoundary.boundary"
 
 # Picture size and style
@@ -35,6 +39,10 @@ LIMIT_BYTES = 300_000
 
 # Length of the row drawn up close, in microns
 ROW_LENGTH = 30.0
+
+# Window of a plane's corner drawn up close, in microns: its width and height
+CORNER = (11.0, 5.8)
+MACRO_HEIGHT = 700
 
 # Leave 2% of the longer side around the shapes, so that the rails and the nwell edge stay clear of the frame.
 MARGIN = 0.02
@@ -194,6 +202,48 @@ def row_window(gds):
     return db.DBox(left, bottom, left + ROW_LENGTH, top)
 
 
+def label_places(gds):
+    """{text: (x, y)} of the labels on met1 and met2 in the macro's only top cell, in microns."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise PictureError(f"{gds}: KLayout can't read it ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise PictureError(f"{gds}: {len(tops)} top cells, expected one")
+    found = {}
+    for layer, purpose in ((68, 5), (69, 5)):
+        index = layout.find_layer(layer, purpose)
+        if index is None:
+            continue
+        for shape in tops[0].shapes(index).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                found[shape.text.string] = (point.x * layout.dbu, point.y * layout.dbu)
+    return found, tops[0].dbbox()
+
+
+def corner_windows(gds):
+    """Windows of the AND plane's top left corner and the OR plane's bottom right corner with the OR rows' heads.
+
+    The macro's labels place them: prod0 marks the first product column, and prod_buf of the last product and
+    clk_or on the precharge_row tiles mark the OR plane's right end."""
+    places, extent = label_places(gds)
+    products = sorted(int(name[4:]) for name in places if name.startswith("prod") and name[4:].isdigit())
+    if not products or "clk_or" not in places:
+        raise PictureError(f"{gds}: no prod0, prod_buf or clk_or label, so the planes can't be found")
+    first = places["prod0"][0]
+    last = places[f"prod_buf{products[-1]}"][0]
+    clock = places["clk_or"][0]
+    width, height = CORNER
+    and_corner = db.DBox(first - width / 3, extent.top - height, first + 2 * width / 3, extent.top)
+    or_corner = db.DBox(clock - width / 2 - 1, extent.bottom, clock + width / 2 - 1, extent.bottom + height)
+    if last > clock:
+        raise PictureError(f"{gds}: the last product column lies right of clk_or")
+    return and_corner, or_corner
+
+
 def png(pixels, comment):
     """PNG bytes of the pixels, with the generator named in a text chunk."""
     data = pixels.to_png_data()
@@ -216,22 +266,25 @@ def write(pixels, target, source, properties):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Draw each row cell and PLA logic tile, and the routed block and one of its rows if given, as PNG pictures.")
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Draw each row cell, PLA logic tile and plane tile, the routed block and one of its rows, and a PLA macro and a corner of each of its planes, where given, as PNG pictures.")
     parser.add_argument("--block", type=Path, help="routed block GDS to draw as block.png and block_row.png, for example build/block/6_final.gds")
+    parser.add_argument("--macro", type=Path, help="PLA macro GDS to draw whole and at a corner of each plane, for example build/gds/uplatile_pla_wake_4x6x3.gds")
     parser.add_argument("--to", type=Path, default=FOLDER, help="folder for the pictures (default doc/images)")
     arguments = parser.parse_args(argv)
 
     # Check every input before drawing
     properties = layer_properties()
-    shown = {**{name: CELL_LAYERS for name in cells.GENERATORS}, **{name: TILE_LAYERS for name in tiles.GENERATORS}}
+    shown = {**{name: CELL_LAYERS for name in cells.GENERATORS}, **{name: TILE_LAYERS for name in tiles.GENERATORS},
+             **{name: PLANE_LAYERS for name in tiles.PLANE}}
     sources = {name: GDS / f"{name}.gds" for name in shown}
     for path in sources.values():
         if not path.is_file():
             raise PictureError(f"{path}: no such file; run make gds")
-    if arguments.block is not None and not arguments.block.is_file():
-        raise PictureError(f"{arguments.block}: no such file")
+    for given in (arguments.block, arguments.macro):
+        if given is not None and not given.is_file():
+            raise PictureError(f"{given}: no such file")
 
-    # Draw the cells and tiles
+    # Draw the cells, logic tiles and plane tiles
     for name, layers in shown.items():
         pixels = render(sources[name], layers, properties, cell=name, height=CELL_HEIGHT)
         write(pixels, arguments.to / f"{name}.png", relative(sources[name]), properties)
@@ -247,6 +300,17 @@ def main(argv=None):
         window = row_window(arguments.block)
         pixels = render(arguments.block, BLOCK_LAYERS, properties, width=ROW_WIDTH, window=window)
         write(pixels, arguments.to / "block_row.png", relative(arguments.block), properties)
+
+    # Draw the macro whole and a corner of each plane up close
+    if arguments.macro is None:
+        print("macro not drawn: no --macro given")
+    else:
+        name = arguments.macro.stem
+        pixels = render(arguments.macro, MACRO_LAYERS, properties, height=MACRO_HEIGHT)
+        write(pixels, arguments.to / f"{name}.png", relative(arguments.macro), properties)
+        for plane, window in zip(("and", "or"), corner_windows(arguments.macro)):
+            pixels = render(arguments.macro, MACRO_LAYERS, properties, width=ROW_WIDTH, window=window)
+            write(pixels, arguments.to / f"{name}_{plane}_corner.png", relative(arguments.macro), properties)
     return 0
 
 

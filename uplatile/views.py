@@ -178,25 +178,31 @@ def lef(name, gds, drawn_pins):
     return "\n".join(lines)
 
 
-def block_lef(name, gds, drawn_pins):
-    """The LEF abstract of a PLA tile, a block whose ports lie on met1 and met2, read from its GDS and schematic."""
+def block_lef(name, gds, drawn_pins, ports=None):
+    """The LEF abstract of a PLA tile, a block whose ports lie on met1 and met2, read from its GDS and schematic.
+
+    ports, where given, are the drawn ports in their order; a plane tile's schematic has ports, such as a
+    crosspoint's substrate, that are not drawn as pins, and a wire tile has no schematic."""
     layout, cell = read_layout(gds, name)
-    circuit = schematic(name)
+    circuit = None if ports else schematic(name)
+    ports = ports or circuit.ports
     box = region(layout, cell, LAYER.PR_BOUNDARY).bbox()
     width, height = box.width() / 1000, box.height() / 1000
-    lines = header("#", f"cells/{name}.spice and build/gds/{name}.gds")
+    source = f"cells/{name}.spice and build/gds/{name}.gds" if (ROOT / "cells" / f"{name}.spice").is_file() \
+        else f"build/gds/{name}.gds"
+    lines = header("#", source)
     lines += ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {name}",
               "  CLASS BLOCK ;", f"  FOREIGN {name} ;", "  ORIGIN 0 0 ;",
               f"  SIZE {number(width)} BY {number(height)} ;", "  SYMMETRY X Y ;"]
 
     # Pins in the schematic's order, each shape on its own metal
     used = {"met1": db.Region(), "met2": db.Region()}
-    for port in circuit.ports:
+    for port in ports:
         if port not in drawn_pins:
             raise ValueError(f"{name}: port {port} is not drawn")
         pin = drawn_pins[port]
         lines += [f"  PIN {port}", f"    DIRECTION {pin['direction']} ;", f"    USE {pin['use']} ;"]
-        if pin["direction"] == "INPUT" and circuit.gate_area(port):
+        if circuit and pin["direction"] == "INPUT" and circuit.gate_area(port):
             lines.append(f"    ANTENNAGATEAREA {number(circuit.gate_area(port))} ;")
         lines.append("    PORT")
         for layer_name in ("met1", "met2"):
@@ -209,7 +215,7 @@ def block_lef(name, gds, drawn_pins):
 
     # Obstructions: all other metal
     lines.append("  OBS")
-    for layer_name, layer in (("li1", LAYER.LI1), ("met1", LAYER.MET1), ("met2", LAYER.MET2)):
+    for layer_name, layer in (("li1", LAYER.LI1), ("met1", LAYER.MET1), ("met2", LAYER.MET2), ("met3", LAYER.MET3)):
         rest = region(layout, cell, layer) - used.get(layer_name, db.Region())
         if not rest.is_empty():
             lines.append(f"    LAYER {layer_name} ;")
@@ -293,6 +299,18 @@ def write_all(drawn, folder):
         targets = {folder / "lef" / f"{name}.lef": abstract(name, ROOT / "build" / "gds" / f"{name}.gds", cell.pins),
                    folder / "cdl" / f"{name}.cdl": cdl(name),
                    folder / "verilog" / f"{name}.v": verilog(name, directions=drawn_directions(cell.pins))}
+        for path, text in targets.items():
+            path.write_text(text)
+            print(f"wrote {shown(path)}")
+
+
+def write_plane(drawn, folder):
+    """Write the LEF of each plane tile, with its drawn ports, and the CDL of those that have a schematic."""
+    for name, cell in drawn.items():
+        targets = {folder / "lef" / f"{name}.lef": block_lef(name, ROOT / "build" / "gds" / f"{name}.gds", cell.pins,
+                                                             ports=list(cell.pins))}
+        if (ROOT / "cells" / f"{name}.spice").is_file():
+            targets[folder / "cdl" / f"{name}.cdl"] = cdl(name)
         for path, text in targets.items():
             path.write_text(text)
             print(f"wrote {shown(path)}")

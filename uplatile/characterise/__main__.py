@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from uplatile import build, views
-from uplatile.characterise import corners, job, liberty, sequential
+from uplatile.characterise import corners, job, liberty, macro, sequential
 from uplatile.characterise.spice import CharacterisationError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -38,22 +38,32 @@ def specify(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uplatile.characterise", description="Characterise the extracted row cells and PLA logic tiles and write Liberty and timed Verilog.")
-    parser.add_argument("cells", nargs="*", help="cells to characterise (default: every cell)")
+    parser = argparse.ArgumentParser(prog="python -m uplatile.characterise", description="Characterise the extracted row cells, PLA logic tiles and PLA macro and write Liberty and timed Verilog.")
+    parser.add_argument("cells", nargs="*", help=f"cells to characterise (default: every cell; the macro {macro.CELL} only when named)")
     parser.add_argument("--to", default="build/views", help="views folder that holds the LEF and takes lib/ and verilog/ (default build/views)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at once (default: the core count)")
+    parser.add_argument("--macro-netlist", default=str(macro.EXTRACTED), help="netlist of the macro (default: the extracted one)")
     args = parser.parse_args(argv)
     names = args.cells or list(build.GENERATORS)
     folder = ROOT / args.to
     started = time.monotonic()
 
     # Parts of every cell and corner whose stored result is out of date
-    # The input driver is a latch, whose parts and merge come from uplatile.characterise.sequential.
-    cell_list = [job.Cell.extracted(name) for name in names if name != sequential.CELL]
+    # The input driver is a latch, whose parts and merge come from uplatile.characterise.sequential, and the macro's
+    # from uplatile.characterise.macro.
+    cell_list = [job.Cell.extracted(name) for name in names if name not in (sequential.CELL, macro.CELL)]
     corner_list = corners.load()
     latch = sequential.CELL in names
+    pla = macro.CELL in names
     jobs, results, tasks = [], {}, []
     for corner in corner_list:
+        if pla:
+            where = ROOT / "build" / "char" / corner.name / macro.CELL
+            planned = macro.parts(args.macro_netlist, corner)
+            key = macro.inputs_key(planned, args.macro_netlist)
+            merge = functools.partial(macro.merge, args.macro_netlist, corner)
+            simulate = functools.partial(macro.simulate, corner, folder=where)
+            jobs.append((macro.CELL, corner, where, planned, key, merge, simulate))
         if latch:
             where = ROOT / "build" / "char" / corner.name / sequential.CELL
             planned = sequential.parts(sequential.EXTRACTED, corner)
@@ -72,7 +82,7 @@ def main(argv=None):
         results[(name, corner.name)] = job.stored(where, key)
         if results[(name, corner.name)] is None:
             tasks += [(name, corner, part, simulate) for part in planned]
-    print(f"characterising {len(cell_list) + int(latch)} cells at {len(corner_list)} corners with {args.jobs} workers: "
+    print(f"characterising {len(cell_list) + int(latch) + int(pla)} cells at {len(corner_list)} corners with {args.jobs} workers: "
           f"{len(tasks)} ngspice sessions, {len(jobs) - len({(task[0], task[1].name) for task in tasks})} results stored")
 
     # Start the longest parts first, so that none is left to run alone at the end.
@@ -96,30 +106,39 @@ def main(argv=None):
             found = {part.number: done[(name, corner.name, part.number)][0] for part in planned
                      if (name, corner.name, part.number) in done}
             result = merge(planned, found, key)
-            if name == sequential.CELL:
+            if name in (sequential.CELL, macro.CELL):
                 result["seconds"] = round(sum(done[(name, corner.name, part.number)][1] for part in planned), 1)
             job.store(where, result)
             results[(name, corner.name)] = result
         result = results[(name, corner.name)]
-        constraints = f"{len(result['constraints'])} constraints, " if name == sequential.CELL else ""
+        constraints = f"{len(result['constraints'])} constraints, " if name in (sequential.CELL, macro.CELL) else ""
         print(f"  {name} at {corner.name}: {len(result['arcs'])} arcs, {constraints}{len(result['leakage'])} leakage states")
 
-    # Liberty per corner, in the order of the names
+    # Liberty per corner, in the order of the names, and the macro's own file per corner
     areas = {name: area(name, folder) for name in names}
     (folder / "lib").mkdir(parents=True, exist_ok=True)
     for corner in corner_list:
-        path = folder / "lib" / f"{corner.library}.lib"
-        ordered = [results[(name, corner.name)] for name in names]
-        written = {sequential.CELL: (sequential.templates(result), sequential.cell_lines(result, areas[sequential.CELL]))
-                   for result in ordered if result["cell"] == sequential.CELL}
-        path.write_text(liberty.library(corner, ordered, areas, written))
-        print(f"wrote {views.shown(path)}")
+        ordered = [results[(name, corner.name)] for name in names if name != macro.CELL]
+        if ordered:
+            path = folder / "lib" / f"{corner.library}.lib"
+            written = {sequential.CELL: (sequential.templates(result), sequential.cell_lines(result, areas[sequential.CELL]))
+                       for result in ordered if result["cell"] == sequential.CELL}
+            path.write_text(liberty.library(corner, ordered, areas, written))
+            print(f"wrote {views.shown(path)}")
+        if pla:
+            path = folder / "lib" / f"{macro.library_name(corner)}.lib"
+            path.write_text(macro.library(results[(macro.CELL, corner.name)], corner, areas[macro.CELL]))
+            print(f"wrote {views.shown(path)}")
 
     # Timed Verilog from the first corner
     (folder / "verilog").mkdir(parents=True, exist_ok=True)
     if latch:
         path = folder / "verilog" / f"{sequential.CELL}.v"
         path.write_text(sequential.verilog(results[(sequential.CELL, corner_list[0].name)]))
+        print(f"wrote {views.shown(path)}")
+    if pla:
+        path = folder / "verilog" / f"{macro.CELL}.v"
+        path.write_text(macro.verilog(results[(macro.CELL, corner_list[0].name)]))
         print(f"wrote {views.shown(path)}")
     for cell in cell_list:
         result = results[(cell.name, corner_list[0].name)]

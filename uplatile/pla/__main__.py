@@ -6,23 +6,31 @@ import sys
 from uplatile import pla
 from uplatile.characterise import corners
 from uplatile.characterise.spice import CharacterisationError
-from uplatile.pla import effort, netlist, study, tiles
+from uplatile.pla import effort, layout, netlist, study, tiles
 from uplatile.pla.personality import PersonalityError
-from uplatile.revision import revision
+from uplatile.revision import relative, revision
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uplatile.pla", description="Build and prove a clock-delayed PLA macro.")
-    parser.add_argument("what", choices=["tiles", "netlist", "study"],
+    parser.add_argument("what", choices=["tiles", "netlist", "gds", "views", "name", "study"],
                         help="tiles: every tile's schematic, sized for the case; netlist: the macro's CDL; "
-                             "study: the proof on the schematic, which writes doc/pla_schematic.md")
+                             "gds: the macro's layout in build/gds; views: its layout, LEF and CDL; "
+                             "name: print the macro's name; study: the proof on the schematic, which writes "
+                             "doc/pla_schematic.md")
     parser.add_argument("case", help="personality file, as tests/cases/wake_4x6x3.pla")
-    parser.add_argument("--to", default=None, help="folder (default cells for tiles, build/pla for netlist)")
+    parser.add_argument("--to", default=None,
+                        help="folder (default cells for tiles, build/pla for netlist, build/views for views)")
     args = parser.parse_args(argv)
 
     try:
         personality = pla.read(args.case)
         netlist.check(personality)
+        if args.what == "name":
+            print(netlist.macro_name(personality))
+            return 0
+        if args.what in ("gds", "views"):
+            return macro(personality, args.what, study.ROOT / (args.to or "build/views"))
         if args.what == "study":
             record = study.run(personality)
             commit, dirty = revision()
@@ -43,9 +51,26 @@ def main(argv=None):
         else:
             netlist.write(personality, sizes, folder)
     except (PersonalityError, netlist.NetlistError, effort.EffortError, tiles.TileError, study.StudyError,
-            CharacterisationError, corners.CornerError) as error:
+            CharacterisationError, corners.CornerError, layout.LayoutError) as error:
         print(f"uplatile.pla: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def macro(personality, what, folder):
+    """Draw the macro into build/gds and, for views, write its LEF and CDL into FOLDER."""
+    build = study.ROOT / "build"
+    sizes = effort.size_case(personality, build / "pla" / "effort")[2]["sizes"]
+    drawn = layout.write(personality, sizes, build / "gds", build / "pla" / "tiles")
+    if what == "views":
+        name = drawn.name
+        gds = build / "gds" / f"{name}.gds"
+        source = f"{relative(personality.path)}, the tile generators and build/gds/{name}.gds"
+        for sub in ("lef", "cdl"):
+            (folder / sub).mkdir(parents=True, exist_ok=True)
+        (folder / "lef" / f"{name}.lef").write_text(layout.lef(drawn, gds, source))
+        print(f"wrote {relative(folder / 'lef' / f'{name}.lef')}")
+        netlist.write(personality, sizes, folder / "cdl")
     return 0
 
 

@@ -1,6 +1,6 @@
-"""PLA logic tiles"""
+"""PLA tiles"""
 
-from uplatile.tiles import delay, input_driver, inverters
+from uplatile.tiles import crosspoints, delay, heads, input_driver, inverters, periphery, taps
 
 # Generators of the tiles that the first macro uses
 GENERATORS = {
@@ -9,6 +9,22 @@ GENERATORS = {
     "uplatile_pla__clock_driver_3": lambda: inverters.clock_driver(3),
     "uplatile_pla__delay_stage": delay.delay_stage,
     "uplatile_pla__delay_and": delay.delay_and,
+}
+
+# Generators of the plane tiles and wire tiles whose size does not follow the personality. They are signed off
+# in the macro, so they get a LEF and a CDL but no Liberty or Verilog.
+PLANE = {
+    "uplatile_pla__and_present": crosspoints.and_present,
+    "uplatile_pla__and_empty": crosspoints.and_empty,
+    "uplatile_pla__or_present": crosspoints.or_present,
+    "uplatile_pla__or_empty": crosspoints.or_empty,
+    "uplatile_pla__precharge_column": heads.precharge_column,
+    "uplatile_pla__interplane_buffer": heads.interplane_buffer,
+    "uplatile_pla__precharge_row": periphery.precharge_row,
+    "uplatile_pla__or_keeper": periphery.or_keeper,
+    "uplatile_pla__tap_2": lambda: taps.tap(2),
+    "uplatile_pla__tap_2_lanes": lambda: taps.tap(2, lanes=True),
+    "uplatile_pla__clock_turn": taps.clock_turn,
 }
 
 # Characterisation grids of the logic tiles: input slew in ns (20% to 80%) and load in pF.
