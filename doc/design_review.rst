@@ -12,16 +12,18 @@ reason why no change is needed. The test column names the check or bench
 that covers the fix. Where that column says *Planned*, the tests named after
 that word do not exist yet and come with the step named in the status column.
 
-The status is given as of the PLA logic tiles. By then the ten row cells
+The status is given as of the first macro drawn. By then the ten row cells
 are drawn, characterised at tt and ss, placed and routed in a block, and
 proven by every check of ``signoff`` that applies to them. The PLA macro
-exists as a netlist of tile schematics, written from its personality and
+``uplatile_pla_wake_4x6x3`` is written from its personality as a netlist and
 proven on the schematic at tt and ss by the vectors and race benches through
 ``signoff sim --schematic`` (``doc/pla_schematic.md``). Its five logic tiles
-are drawn, characterised and signed off alone. The plane tiles are not drawn
-yet, so nothing of the macro itself is extracted, characterised or signed
-off. Each open row names the row of ``signoff/pending`` that keeps it listed
-in every sign-off run until the work is done.
+are drawn, characterised and signed off alone. Its plane tiles are drawn, the
+assembler places every tile by abutment, and the macro is extracted,
+characterised at tt and ss and listed in ``signoff/uplatile.toml``. Its
+vectors and race benches have not yet run on the extracted netlist. Each open
+row names the row of ``signoff/pending`` that keeps it listed in every
+sign-off run until the work is done.
 
 The status words mean the following.
 
@@ -66,8 +68,11 @@ Findings of the first review
        tile's Liberty has its latch group, setup and hold of D to CLK
        rising and the least CLK low width, found by search on the extracted
        tile, and ``signoff``'s logic and arcs checks pass on it. The
-       macro's latch groups, setup and hold, which add the settling of the
-       literal lines, are open (``scope:macro:uplatile_pla_wake_4x6x3``).
+       macro's Liberty has a latch group per input and setup and hold of
+       each input to CLK rising, searched on the extracted macro, so they
+       hold the settling of the literal lines (``doc/pla.md``), and
+       ``signoff``'s logic and arcs checks run on the macro. The vectors
+       bench on the extracted macro is open (``uplatile:spec:*``).
    * - DR-2
      - The layer map had no ``areaid.diode`` (81/23), so the antenna diode
        would extract as plain diffusion and fail LVS. It also had no VIA2
@@ -76,12 +81,14 @@ Findings of the first review
      - ``AREAID_DIODE``, ``VIA2``, ``MET3`` and the met3 pin and label
        layers are in the layer map. The antenna diode is to be drawn under
        81/23.
-     - ``tests/test_layers.py`` for the layer map. Planned for the rest,
-       the lvs check of ``uplatile__antdiode_2``, and the lef and routed
-       checks of the macro.
-     - Layer map done. The antenna diode is open and is drawn with the
-       other row cells after the central cells route in a block
-       (``scope:cell:uplatile__antdiode_2``).
+     - ``tests/test_layers.py`` for the layer map, the lvs check of
+       ``uplatile__antdiode_2`` and the lef check of the macro. Planned,
+       the routed check of the block with the macro.
+     - Done for the layer map, the antenna diode and the macro's straps.
+       The macro's taps take each rail up to met3 through via and via2,
+       and its LEF gives the met3 straps as VPWR and VGND, which
+       ``signoff``'s lef check passes. The routed check of a block that
+       holds the macro is open (``scope:block:macro``).
    * - DR-3
      - An nfet narrower than 0.42 um inside ``areaid.standardc`` extracts
        as ``special_nfet_01v8``. A schematic that names it ``nfet_01v8``
@@ -180,10 +187,12 @@ Findings of the first review
        once and confirmed at the corners of the grid.
      - The characterisation time that ``python -m uplatile.characterise``
        prints in the library stage of ``.ci/run``.
-     - Done for the row cells and the logic tiles. Each session loads the
-       models once and runs every grid point of a cell and corner as its
-       own transient, and a long job is split into parts. The macro's
-       vector search comes with the macro.
+     - Done. Each session loads the models once and runs every grid point
+       of a cell and corner as its own transient, and a long job is split
+       into parts. ``uplatile.characterise.macro`` finds the slowest vector
+       of each CLK to OUT arc at the centre of the grid and confirms it at
+       the four corners, and ``tests/test_macro_characterise.py`` compares
+       that choice with a plain deck over every vector at one point.
    * - DR-10
      - A fault whose build is ``make`` characterises and routes everything
        again, over 2 hours for five faults. A fault with no build never gets
@@ -193,9 +202,11 @@ Findings of the first review
        ``make gds CELL=<cell>``, and a fault in the macro uses
        ``make macro-gds``, which is added with the macro.
      - The faults check of ``signoff``.
-     - Done for ``conb_no_output_contact``, whose build is
-       ``make gds CELL=uplatile__conb_1``. The other faults come with their
-       parts (the ``scope:fault:`` rows).
+     - Done for ``conb_no_output_contact`` and
+       ``nand2b_swapped_inputs``, whose builds are ``make gds CELL=...``,
+       and for the lvs entry of ``drop_and_crosspoint``, whose build is
+       ``make macro-gds``. Its vectors entry and ``short_delay_chain`` come
+       with the proof of the extracted macro (the ``scope:fault:`` rows).
    * - DR-11
      - The modified logical effort method held the last stage at a fan-out
        of 4, so the output inverter would have needed an input smaller than
@@ -544,10 +555,10 @@ manual's pulse width rule, which the reviewer left open.
      - serious
      - The assembler labels every net that a bench probes in the macro's
        top cell.
-     - Planned. The ``short_delay_chain`` fault must fail by the margin
-       share. The benches probe only top-level nets of the macro
-       (``clk_or``, ``prod_buf<p>``), which the netlist writer names.
-     - Open (``scope:macro:uplatile_pla_wake_4x6x3``).
+     - ``tests/test_pla_layout.py`` checks that every probed net has a
+       label on its metal in the drawn macro's top cell. Planned, the
+       ``short_delay_chain`` fault, which must fail by the margin share.
+     - Labels done. The fault is open (``scope:fault:short_delay_chain``).
    * - DR-21
      - The ten row cells alone took about 21 core-minutes of
        characterisation against a budget of about 20 for every cell and the
@@ -564,8 +575,9 @@ manual's pulse width rule, which the reviewer left open.
        after it, with the characteriser of commit a5dae3a (core time
        1664 s and 375 s), each held to two cores by ``taskset`` while
        other runs shared the machine. Each logic tile has a grid of 5 by 5 over the
-       slews and loads that the macro gives it. The macro's own tables
-       come with the macro (``scope:macro:uplatile_pla_wake_4x6x3``).
+       slews and loads that the macro gives it. The macro's own
+       characterisation time is printed by the build, and ``doc/pla.md``
+       gives it on 8 and 2 cores.
    * - DR-22
      - ``signoff extract`` takes only cells of the configuration or of the
        kit, so the synthesised kit version of the personality has no
@@ -587,5 +599,9 @@ manual's pulse width rule, which the reviewer left open.
      - The Liberty widths are the shortest at which all 16 vectors come out
        right, found by search. The thesis's widths are reported beside them
        and must be at least as long.
-     - Planned. The arcs check on the macro and the period bench.
-     - Open (``scope:study:min_period``).
+     - The arcs check of ``signoff`` on the macro. Planned, the period
+       bench with the thesis's widths beside the searched ones.
+     - Searched widths done: ``uplatile.characterise.macro`` finds the
+       shortest CLK high and low widths at which all 16 vectors come out
+       right on the extracted macro. The period bench is open
+       (``scope:study:min_period``).

@@ -1,5 +1,6 @@
 """Pending list against the sign-off configuration"""
 
+import re
 import tomllib
 from fnmatch import fnmatchcase
 from pathlib import Path, PurePosixPath
@@ -39,17 +40,41 @@ def pending_scope(text):
     return scope
 
 
+def pending_reasons(text):
+    """Return {(kind, name): reason} of the scope rows, for rows that pending_scope reads."""
+    pending_scope(text)
+    reasons = {}
+    for line in text.splitlines():
+        fields = line.strip().split(None, 1)
+        if len(fields) == 2 and not fields[0].startswith("#"):
+            parts = fields[0].split(":")
+            if parts[0] == "scope" and len(parts) == 3:
+                reasons[(parts[1], parts[2])] = fields[1]
+    return reasons
+
+
+def open_entry(reason, planted_fails):
+    """Whether a scope:fault row's reason names an entry still to come: 'must fail CHECK' with a CHECK that no
+    planted entry of the same fault fails."""
+    named = re.findall(r"must fail (\S+?)[,;.]?(?:\s|$)", reason)
+    return bool(named) and not set(named) & set(planted_fails)
+
+
 def scope_clashes(pending_text, configuration_texts):
     """Return a line for each drawn cell or planted fault that the pending list also puts out of scope.
 
     The configuration is the sign-off file and the files it includes. Cells come from [library] cells and
     [[cell]] names, faults from [[fault]] patches tests/faults/NAME.patch and [[fault]] names. The check runs
     both ways at once: a scope row whose part is configured and a configured part with a scope row are the same clash.
+    A fault of two entries may have one planted while its scope row names the other: the row's reason then says
+    which check that entry must fail, and no planted entry of the fault fails it.
     """
     scope = pending_scope(pending_text)
+    reasons = pending_reasons(pending_text)
 
     # Collect the drawn parts
     drawn = {"cell": [], "fault": []}
+    planted = {}
     for text in configuration_texts:
         configuration = tomllib.loads(text)
         for name in configuration.get("library", {}).get("cells", []):
@@ -58,7 +83,9 @@ def scope_clashes(pending_text, configuration_texts):
             drawn["cell"].append((cell.get("name", ""), "[[cell]]"))
         for fault in configuration.get("fault", []):
             if "patch" in fault:
-                drawn["fault"].append((PurePosixPath(fault["patch"]).stem, f"[[fault]] patch {fault['patch']}"))
+                stem = PurePosixPath(fault["patch"]).stem
+                drawn["fault"].append((stem, f"[[fault]] patch {fault['patch']}"))
+                planted.setdefault(stem, []).append(fault.get("fails", ""))
             if "name" in fault:
                 drawn["fault"].append((fault["name"], "[[fault]] name"))
 
@@ -67,6 +94,8 @@ def scope_clashes(pending_text, configuration_texts):
     for kind, parts in drawn.items():
         for name, where in parts:
             for pattern in scope.get(kind, []):
+                if kind == "fault" and open_entry(reasons.get((kind, pattern), ""), planted.get(name, [])):
+                    continue
                 if fnmatchcase(name, pattern):
                     clashes.append(f"{kind} {name} is in {where} and pending has scope:{kind}:{pattern}")
     return clashes
@@ -175,6 +204,24 @@ def test_fault_patch_with_scope_row_reported():
     print(f"  {clashes}")
     assert clashes == ["fault swapped_inputs is in [[fault]] patch tests/faults/swapped_inputs.patch "
                        "and pending has scope:fault:swapped_inputs"]
+
+
+def test_fault_with_one_entry_planted_and_the_other_pending():
+    print("checking that a scope:fault row may name a fault's entry that is still to come")
+    configuration = LIBRARY + '\n[[fault]]\npatch = "tests/faults/swapped_inputs.patch"\nfails = "lvs:lib__nand2_1"\n'
+    pending = "scope:fault:swapped_inputs   its second entry must fail spec:vector_mismatches, with the bench\n"
+    assert scope_clashes(pending, [configuration]) == []
+
+
+@pytest.mark.parametrize("reason", [
+    "its second entry comes with the bench",
+    "its second entry must fail lvs:lib__nand2_1, with the bench",
+], ids=["no_check_named", "planted_check_named"])
+def test_fault_scope_row_that_names_no_open_entry_reported(reason):
+    print(f"checking that a scope:fault row beside a planted patch is a clash when its reason is {reason!r}")
+    configuration = LIBRARY + '\n[[fault]]\npatch = "tests/faults/swapped_inputs.patch"\nfails = "lvs:lib__nand2_1"\n'
+    clashes = scope_clashes(f"scope:fault:swapped_inputs   {reason}\n", [configuration])
+    assert len(clashes) == 1
 
 
 def test_fault_name_with_scope_row_reported():

@@ -972,8 +972,8 @@ def plane_page(commit, dirty):
              "precharge_row |", "",
              "## Sign-off and views", "",
              "The plane tiles are signed off in the macro, not alone. The macro's drc checks each tile beside its "
-             "neighbours, and its lvs compares the flattened macro with the netlist writer's CDL. Until the macro is "
-             "signed off, `signoff/pending` lists it. A lone crosspoint has "
+             "neighbours, and its lvs compares the flattened macro with the netlist writer's CDL. `signoff/pending` "
+             "lists what the macro does not meet yet. A lone crosspoint has "
              "no function to characterise, so the plane tiles have no Liberty, no Verilog and no timing. They are "
              "described by their CDL and their place in the macro. `python -m uplatile.build views` writes each tile's "
              "LEF into `build/views/lef` and, for a tile with a schematic in `cells/`, its CDL into `build/views/cdl`.", "",

@@ -39,12 +39,12 @@ def specify(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uplatile.characterise", description="Characterise the extracted row cells, PLA logic tiles and PLA macro and write Liberty and timed Verilog.")
-    parser.add_argument("cells", nargs="*", help=f"cells to characterise (default: every cell; the macro {macro.CELL} only when named)")
+    parser.add_argument("cells", nargs="*", help=f"cells to characterise (default: every cell, logic tile and the macro {macro.CELL})")
     parser.add_argument("--to", default="build/views", help="views folder that holds the LEF and takes lib/ and verilog/ (default build/views)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at once (default: the core count)")
     parser.add_argument("--macro-netlist", default=str(macro.EXTRACTED), help="netlist of the macro (default: the extracted one)")
     args = parser.parse_args(argv)
-    names = args.cells or list(build.GENERATORS)
+    names = args.cells or list(build.GENERATORS) + [macro.CELL]
     folder = ROOT / args.to
     started = time.monotonic()
 
@@ -113,6 +113,11 @@ def main(argv=None):
         result = results[(name, corner.name)]
         constraints = f"{len(result['constraints'])} constraints, " if name in (sequential.CELL, macro.CELL) else ""
         print(f"  {name} at {corner.name}: {len(result['arcs'])} arcs, {constraints}{len(result['leakage'])} leakage states")
+    if pla:
+        seconds = [results[(macro.CELL, corner.name)].get("seconds", 0) for corner in corner_list]
+        print(f"  {macro.CELL}: {sum(seconds):.0f} s of ngspice at {len(corner_list)} corners "
+              f"({', '.join(f'{corner.name} {value:.0f} s' for corner, value in zip(corner_list, seconds))}), "
+              f"run on {args.jobs} workers")
 
     # Liberty per corner, in the order of the names, and the macro's own file per corner
     areas = {name: area(name, folder) for name in names}

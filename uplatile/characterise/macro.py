@@ -3,14 +3,16 @@
 import argparse
 import hashlib
 import math
+import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from uplatile import logic, pla, views
 from uplatile.characterise import corners, job, liberty, spice
-from uplatile.characterise.sequential import Wave, listed, number, ramp
+from uplatile.characterise.sequential import Wave, listed, number, ramp, row_table
 from uplatile.characterise.spice import CharacterisationError
 from uplatile.pla import netlist as pla_netlist
 
@@ -23,8 +25,8 @@ SCHEMATIC = ROOT / "build" / "pla" / f"{CELL}.cdl"
 GENERATOR = "python -m uplatile.characterise.macro"
 
 # Delay grid: CLK slew in ns (20% to 80%) by OUT load in pF.
-# A row cell of the block drives CLK, about 20 fF of latch, clock driver and chain inputs and its wire: buf_4 gives
-# it about 0.1 ns and inv_2 up to 0.45 ns at ss, so the slews run from a strong driver's 20 ps to 0.5 ns.
+# A row cell of the block drives CLK, about 12 fF of latch, clock driver and chain inputs, and its wire: buf_4 gives
+# it under 0.25 ns and inv_2 up to about 0.45 ns at ss, so the slews run from a strong driver's 20 ps to 0.5 ns.
 # OUT drives one or a few row-cell inputs and their wire. The middle load is the 12.873 fF that the output inverter
 # is sized for, and the loads run from one input on a short wire to a long route, as the output inverter tile's grid.
 SLEWS_NS = (0.02, 0.045, 0.1, 0.22, 0.5)
@@ -33,12 +35,12 @@ CENTRE = (2, 2)
 CORNERS = ((0, 0), (0, 4), (4, 0), (4, 4))
 
 # Constraint grid of CLK slew by input slew, two inner slews of the delay grid on each axis. Setup and hold bend
-# down as slews grow, so a line through inner points lies above them outside and a few tenths of a picosecond
-# below them between.
+# down as slews grow, as the input driver's do, so a line through two inner slews lies above them outside those
+# slews and a little below them between.
 CONSTRAINT_SLEWS_NS = (0.045, 0.22)
 
 # CLK slews of the pulse width searches
-PULSE_SLEWS_NS = (0.045, 0.22)
+PULSE_SLEWS_NS = (0.1,)
 
 # Load on every output while a constraint or width is searched: the least, where outputs settle soonest.
 SEARCH_LOAD_PF = LOADS_PF[0]
@@ -53,29 +55,33 @@ SETTLED_SHARE = job.SETTLED_SHARE
 RESOLUTION_S = 1e-12
 
 # Largest time steps in s. At tt on the schematic a step of 10 ps moves CLK to OUT by 1.2 ps against 1 ps, and a
-# setup edge by less than 2 ps against 2.5 ps.
+# setup edge by less than 2 ps against 2.5 ps. Searches take 20 ps, which moved a setup edge by about 2 ps against
+# 10 ps at tt and cut their time by about 40%; signoff's arcs check runs the cell a few percent past each figure.
 DELAY_STEP_S = 10e-12
-SEARCH_STEP_S = 10e-12
+SEARCH_STEP_S = 20e-12
 LEAKAGE_STEP_S = 100e-12
 
 # Times in ns. The outputs settle within 2% of the supply this long after a CLK ramp ends, and longer by the load.
-# On the schematic at ss with 2 fF they took 0.76 ns after a rising CLK and 0.41 ns after a falling one, and 39 ns
-# and 25 ns more for each pF.
+# On the extracted macro at ss with 2 fF they took 1.30 ns after a rising CLK and 0.74 ns after a falling one, and
+# 39 ns and 25 ns more for each pF. The margin is for a third stage in the delay chain.
 LEAD_NS = 0.05
-EVALUATE_NS = 1.0
+EVALUATE_NS = 1.6
 EVALUATE_NS_PER_PF = 45.0
-PRECHARGE_NS = 0.6
+PRECHARGE_NS = 0.95
 PRECHARGE_NS_PER_PF = 30.0
 
-# Times in ns of the searches. An output must reach its band QUIET_NS before a judged window ends.
-SEARCH_EVALUATE_NS = 1.1
-SEARCH_PRECHARGE_NS = 0.8
+# Times in ns of the searches: a generous CLK high and low phase after its ramp. An output must reach its band
+# QUIET_NS before a judged window ends.
+SEARCH_EVALUATE_NS = 1.6
+SEARCH_PRECHARGE_NS = 1.1
 QUIET_NS = 0.1
 
 # Spans in ns past the ramps of a constraint search's bracket: D changes up to SETUP_SPAN_NS before the ramps
-# meet, and up to HOLD_SPAN_NS after they part.
-SETUP_SPAN_NS = 0.2
-HOLD_SPAN_NS = 0.05
+# meet, and up to HOLD_SPAN_NS after they part. On the extracted macro a literal line's wire makes some vectors need
+# more than 0.2 ns of setup at tt, and the loaded CLK line closes the latches later than on the schematic, so an
+# input at tt still disturbed it 0.05 ns after the ramps part.
+SETUP_SPAN_NS = 0.6
+HOLD_SPAN_NS = 0.3
 
 # The inputs of a pulse width run move to the next vector this long after CLK rises through 50%, and their edges
 # take the grid's fastest slew.
@@ -86,19 +92,18 @@ INPUT_SLEW_NS = SLEWS_NS[0]
 CAPACITANCE_SLEW_NS = SLEWS_NS[CENTRE[0]]
 CAPACITANCE_WINDOW_NS = 0.6
 
-# Leakage with CLK high: the run holds the state for twice this long, and its supply current may move by this
-# share over the last phase.
-LEAKAGE_PHASE_NS = 3
+# Leakage with CLK high: the run holds the state for three phases of this length, and its supply current may move
+# by this share over the last. On the extracted macro at ss the current settles within 15 ns.
+LEAKAGE_PHASE_NS = 6
 LEAKAGE_SETTLED_SHARE = 0.01
 
-# Leakage states: CLK and the input vector, each reached from the one before.
+# Leakage states: CLK and the input vector, which with CLK high is the vector latched.
 LEAKAGE_STATES = ((0, (0, 0, 0, 0)), (0, (0, 1, 1, 0)), (1, (0, 1, 1, 0)), (0, (1, 0, 0, 1)), (1, (1, 0, 0, 1)))
 
 # ngspice sessions of a corner. The count is fixed, so that the sessions and the stored result do not follow the machine.
-PARTS = 4
-
-# A pulse unit counts this many times the largest steps of one 16-vector run, about its share at tt and ss.
-PULSE_RUNS = 7
+# The first holds the tables, whose runs pick the slowest vectors for those after them, and the leakage, and the
+# others share the searches, nine for the first case.
+PARTS = 6
 
 
 # Personality
@@ -144,15 +149,23 @@ def index(vector):
     return int("".join(str(bit) for bit in vector), 2)
 
 
-def expected(personality, vector, evaluating):
-    """Levels as shares of the supply of the literal, product and output lines for a vector, with CLK high
-    (evaluating) or low."""
+def expected(personality, vector, evaluating, literals=True):
+    """Levels as shares of the supply of the literal, buffered product and output lines for a vector, with CLK high
+    (evaluating) or low; without the literal lines where literals is false.
+
+    A run while CLK rises judges no literal line: the latch's clock kicks a high literal down by about 10% of the
+    supply on the extracted macro, which harms nothing, and a literal that moves too late shows as a discharged
+    product line.
+
+    The buffered product line is judged, not the product line: on the extracted macro a product line that stays
+    true dips by about 10% of the supply by charge sharing as clk_and rises, while its buffer moves under 5%. A line
+    that a late literal has discharged turns its buffer over."""
     levels = {}
-    for pin, bit in enumerate(vector):
+    for pin, bit in enumerate(vector if literals else ()):
         levels[f"xdut.lit_t{pin}"] = bit
         levels[f"xdut.lit_c{pin}"] = 1 - bit
     for product, cube in enumerate(personality.cubes):
-        levels[f"xdut.prod{product}"] = int(matches(cube, vector)) if evaluating else 1
+        levels[f"xdut.prod_buf{product}"] = int(matches(cube, vector)) if evaluating else 1
     outputs = pla.evaluate(personality, vector)
     for output in range(personality.outputs):
         levels[f"out{output}"] = outputs[output] if evaluating else 0
@@ -227,12 +240,21 @@ class Deck:
         for pin in range(personality.inputs):
             self.control += [f"compose level_in{pin} values {listed([vector[pin] * self.vdd for vector in vectors(personality)])}",
                              f"let held_in{pin} = 0"]
+        self.opening = len(self.control)
         self.names = {}
         self.plan = {"delay": [], "picks": [], "capacitance": [], "leakage": [], "searches": [], "pulses": []}
         self.steps = 0
 
     def lines(self):
         return self.netlist + [""] + self.control + [".endc", ".end"]
+
+    def absorb(self, other):
+        """Append the runs of another deck of the same netlist and corner after this one's."""
+        self.control += other.control[other.opening:]
+        self.names.update(other.names)
+        for kind, entries in other.plan.items():
+            self.plan[kind] += entries
+        self.steps += other.steps
 
     # Common steps
 
@@ -283,41 +305,41 @@ class Deck:
         for output in outputs:
             node = f"out{output}"
             if "rise" in edges:
-                self.measure(f"{tag}_o{output}_rd", f"trig v(clk) val={number(half)} rise=1 targ v({node}) val={number(half)} rise=1",
+                self.measure(f"{tag}_out{output}_rise_delay", f"trig v(clk) val={number(half)} rise=1 targ v({node}) val={number(half)} rise=1",
                              f"{point}, OUT{output} rising delay")
-                self.measure(f"{tag}_o{output}_rs", f"trig v({node}) val={number(low)} rise=1 targ v({node}) val={number(high)} rise=1",
+                self.measure(f"{tag}_out{output}_rise_slew", f"trig v({node}) val={number(low)} rise=1 targ v({node}) val={number(high)} rise=1",
                              f"{point}, OUT{output} rising slew")
-                self.measure(f"{tag}_o{output}_rl", f"find v({node}) at={number(fall - length / 2 - 1e-12)}",
+                self.measure(f"{tag}_out{output}_rise_level", f"find v({node}) at={number(fall - length / 2 - 1e-12)}",
                              f"{point}, OUT{output} level before CLK falls")
             if "fall" in edges:
                 start = fall - length / 2
-                self.measure(f"{tag}_o{output}_fd", f"trig v(clk) val={number(half)} fall=1 targ v({node}) val={number(half)} "
+                self.measure(f"{tag}_out{output}_fall_delay", f"trig v(clk) val={number(half)} fall=1 targ v({node}) val={number(half)} "
                              f"td={number(start)} fall=1", f"{point}, OUT{output} falling delay")
-                self.measure(f"{tag}_o{output}_fs", f"trig v({node}) val={number(high)} td={number(start)} fall=1 "
+                self.measure(f"{tag}_out{output}_fall_slew", f"trig v({node}) val={number(high)} td={number(start)} fall=1 "
                              f"targ v({node}) val={number(low)} td={number(start)} fall=1", f"{point}, OUT{output} falling slew")
-                self.measure(f"{tag}_o{output}_fl", f"find v({node}) at={number(end - 1e-12)}", f"{point}, OUT{output} level at the end")
+                self.measure(f"{tag}_out{output}_fall_level", f"find v({node}) at={number(end - 1e-12)}", f"{point}, OUT{output} level at the end")
 
     def delay(self, vector, row, column):
         """CLK rises and falls with the inputs held at a vector, every output measured, at one slew and load."""
         rise, fall, end, length = self.delay_times(row, column)
         slew, load = SLEWS_NS[row], LOADS_PF[column]
         number_of = index(vector)
-        tag = f"d{number_of}_{row}{column}"
+        tag = f"delay{number_of}_{row}{column}"
         point = f"CLK arcs at vector {number_of}, slew {slew:g} ns, load {load:g} pF"
         bits = pla.evaluate(self.personality, vector)
         switching_outputs = [output for output, bit in enumerate(bits) if bit]
-        kept = [f"{tag}_o{output}_{what}" for output in switching_outputs for what in ("rd", "fd")] if (row, column) == CENTRE else []
-        self.control += ["", f"* {point}"] + self.constants([f"k_{name}" for name in kept]) + self.loads(load) + self.hold_inputs(vector)
+        kept = [f"{tag}_out{output}_{edge}_delay" for output in switching_outputs for edge in ("rise", "fall")] if (row, column) == CENTRE else []
+        self.control += ["", f"* {point}"] + self.constants([f"kept_{name}" for name in kept]) + self.loads(load) + self.hold_inputs(vector)
         self.control.append(self.clock(Wave(0.0).edge(rise, length, self.vdd).edge(fall, length, 0.0)))
         self.control.append(self.transient(end, DELAY_STEP_S))
         self.delay_measures(tag, point, switching_outputs, ("rise", "fall"), row, column)
         for output, bit in enumerate(bits):
             if not bit:
-                self.measure(f"{tag}_o{output}_mx", f"max v(out{output}) from=0 to={number(end)}", f"{point}, OUT{output} highest")
+                self.measure(f"{tag}_out{output}_highest", f"max v(out{output}) from=0 to={number(end)}", f"{point}, OUT{output} highest")
         if (row, column) == CENTRE:
-            self.measure(f"{tag}_qr", f"integ i(vclk) from=0 to={number(fall - length / 2)}", f"{point}, CLK charge as it rises")
-            self.measure(f"{tag}_qf", f"integ i(vclk) from={number(fall - length / 2)} to={number(end)}", f"{point}, CLK charge as it falls")
-            self.control += [f"let const.k_{name} = {name}" for name in kept]
+            self.measure(f"{tag}_charge_rise", f"integ i(vclk) from=0 to={number(fall - length / 2)}", f"{point}, CLK charge as it rises")
+            self.measure(f"{tag}_charge_fall", f"integ i(vclk) from={number(fall - length / 2)} to={number(end)}", f"{point}, CLK charge as it falls")
+            self.control += [f"let const.kept_{name} = {name}" for name in kept]
         self.control.append("destroy all")
         self.plan["delay"].append({"tag": tag, "vector": number_of, "row": row, "column": column})
 
@@ -328,12 +350,12 @@ class Deck:
         row, column = CENTRE
         self.control += ["", "* Slowest vector of each output and edge at the centre", "setplot const"]
         for output, found in candidates.items():
-            for edge, what in (("rise", "rd"), ("fall", "fd")):
-                name = f"pick_o{output}_{edge}"
-                best = f"best_o{output}_{edge}"
-                self.control += [f"let {name} = {found[0]}", f"let {best} = k_d{found[0]}_{row}{column}_o{output}_{what}"]
+            for edge in ("rise", "fall"):
+                name = f"pick_out{output}_{edge}"
+                best = f"best_out{output}_{edge}"
+                self.control += [f"let {name} = {found[0]}", f"let {best} = kept_delay{found[0]}_{row}{column}_out{output}_{edge}_delay"]
                 for vector in found[1:]:
-                    value = f"k_d{vector}_{row}{column}_o{output}_{what}"
+                    value = f"kept_delay{vector}_{row}{column}_out{output}_{edge}_delay"
                     self.control += [f"if {value} gt {best}", f"  let {best} = {value}", f"  let {name} = {vector}", "end"]
                 self.control.append(f"print {name}")
                 self.names[name] = f"slowest vector of OUT{output} {edge} at the centre"
@@ -344,22 +366,23 @@ class Deck:
         pick where it differs."""
         rise, fall, end, length = self.delay_times(row, column)
         slew, load = SLEWS_NS[row], LOADS_PF[column]
-        tag = f"p{row}{column}_o{output}"
+        tag = f"picked{row}{column}"
         point = f"CLK to OUT{output} at the centre's slowest vectors, slew {slew:g} ns, load {load:g} pF"
         wave = Wave(0.0).edge(rise, length, self.vdd).edge(fall, length, 0.0)
-        kept = [f"{tag}_a_o{output}_{what}" for what in ("fd", "fs", "fl")]
-        self.control += ["", f"* {point}"] + self.constants([f"k_{name}" for name in kept]) + self.loads(load)
-        self.control += self.picked_inputs(f"const.pick_o{output}_rise") + [self.clock(wave), self.transient(end, DELAY_STEP_S)]
-        self.delay_measures(f"{tag}_a", f"{point}, rising pick", [output], ("rise", "fall"), row, column)
-        self.control += [f"let const.k_{name} = {name}" for name in kept] + ["destroy all"]
+        kept = [f"{tag}_rising_out{output}_fall_{what}" for what in ("delay", "slew", "level")]
+        self.control += ["", f"* {point}"] + self.constants([f"kept_{name}" for name in kept]) + self.loads(load)
+        self.control += self.picked_inputs(f"const.pick_out{output}_rise") + [self.clock(wave), self.transient(end, DELAY_STEP_S)]
+        self.delay_measures(f"{tag}_rising", f"{point}, rising pick", [output], ("rise", "fall"), row, column)
+        self.control += [f"let const.kept_{name} = {name}" for name in kept] + ["destroy all"]
 
         # Run the falling pick only where it differs, and else print the rising pick's figures under its names.
-        self.control += [f"if const.pick_o{output}_fall ne const.pick_o{output}_rise"]
-        self.control += self.picked_inputs(f"const.pick_o{output}_fall") + [self.clock(wave), self.transient(end, DELAY_STEP_S)]
-        self.delay_measures(f"{tag}_b", f"{point}, falling pick", [output], ("fall",), row, column)
+        self.control += [f"if const.pick_out{output}_fall ne const.pick_out{output}_rise"]
+        self.control += self.picked_inputs(f"const.pick_out{output}_fall") + [self.clock(wave), self.transient(end, DELAY_STEP_S)]
+        self.delay_measures(f"{tag}_falling", f"{point}, falling pick", [output], ("fall",), row, column)
         self.control += ["destroy all", "else"]
-        for what in ("fd", "fs", "fl"):
-            self.control += [f"let {tag}_b_o{output}_{what} = const.k_{tag}_a_o{output}_{what}", f"print {tag}_b_o{output}_{what}"]
+        for what in ("delay", "slew", "level"):
+            self.control += [f"let {tag}_falling_out{output}_fall_{what} = const.kept_{tag}_rising_out{output}_fall_{what}",
+                             f"print {tag}_falling_out{output}_fall_{what}"]
         self.control.append("end")
         self.plan["delay"].append({"tag": tag, "output": output, "row": row, "column": column})
 
@@ -381,9 +404,9 @@ class Deck:
         point = f"capacitance of IN{pin}"
         self.control += ["", f"* {point}", "setplot const"] + self.loads(SEARCH_LOAD_PF) + self.hold_inputs((0,) * self.personality.inputs)
         self.control += [f"alter @vin{pin}[pwl] = [ {listed(data.values())} ]", self.clock(clock), self.transient(end, DELAY_STEP_S)]
-        for start, what in zip(starts, ("lr", "lf", "hr", "hf")):
-            self.measure(f"c{pin}_{what}", f"integ i(vin{pin}) from={number(start)} to={number(start + window)}",
-                         f"{point}, CLK {'low' if what[0] == 'l' else 'high'}, input {'rising' if what[1] == 'r' else 'falling'}")
+        for start, (clock, edge) in zip(starts, (("low", "rise"), ("low", "fall"), ("high", "rise"), ("high", "fall"))):
+            self.measure(f"capacitance{pin}_{clock}_{edge}", f"integ i(vin{pin}) from={number(start)} to={number(start + window)}",
+                         f"{point}, CLK {clock}, input {edge}")
         self.control.append("destroy all")
         self.plan["capacitance"].append(pin)
 
@@ -391,7 +414,8 @@ class Deck:
 
     def leakage(self):
         """Each of LEAKAGE_STATES: a DC point with CLK low, where the state is unique, and with CLK high a run that
-        latches the vector with CLK low, raises CLK and is read at its end and LEAKAGE_PHASE_NS before.
+        latches the vector with CLK low, raises CLK, holds it for three phases and is read at its end and one phase
+        before.
 
         Gear integration damps the ringing that the trapezoidal rule leaves in a settled current, so these runs come
         last in the session and switch to it."""
@@ -406,38 +430,38 @@ class Deck:
             self.control += ["setplot const"] + self.hold_inputs(vector)
             if level:
                 rise = LEAD_NS * 1e-9 + quick / 2
-                end = rise + quick / 2 + 2 * phase
+                end = rise + quick / 2 + 3 * phase
                 self.control += [self.clock(Wave(0.0).edge(rise, quick, self.vdd)), self.transient(end, LEAKAGE_STEP_S)]
                 for what, probe in probes + nodes:
-                    self.measure(f"leak_{number_of}_{what}", f"find {probe} at={number(end - 1e-11)}", f"{point}, {what}")
-                self.measure(f"leak_{number_of}_earlier", f"find i(vpwr) at={number(end - phase)}", f"{point}, supply {LEAKAGE_PHASE_NS} ns earlier")
+                    self.measure(f"leakage{number_of}_{what}", f"find {probe} at={number(end - 1e-11)}", f"{point}, {what}")
+                self.measure(f"leakage{number_of}_earlier", f"find i(vpwr) at={number(end - phase)}", f"{point}, supply {LEAKAGE_PHASE_NS} ns earlier")
             else:
                 self.control += ["alter @vclk[pwl] = [ 0 0 ]", "op"]
                 for what, probe in probes + nodes:
-                    self.control += [f"let leak_{number_of}_{what} = {probe}", f"print leak_{number_of}_{what}"]
-                    self.names[f"leak_{number_of}_{what}"] = f"{point}, {what}"
+                    self.control += [f"let leakage{number_of}_{what} = {probe}", f"print leakage{number_of}_{what}"]
+                    self.names[f"leakage{number_of}_{what}"] = f"{point}, {what}"
             self.control.append("destroy all")
         self.plan["leakage"] = [{"clock": level, "vector": vector} for level, vector in LEAKAGE_STATES]
 
     # Constraint searches
 
-    def constraint(self, pin, way, row, column):
+    def constraint(self, pin, way, row, column, bracket=None):
         """Setup and hold of one input edge at one pair of slews, worst over the vectors in which the pin decides an output.
 
         s is the time from the input's 50% to CLK's 50% rising. The setup works for s at its figure and above, the
         hold for s at minus its figure and below, so one run judges both. A bisection on the first vector shares its
         runs between the two while their midpoints agree. Every other vector is then run at each figure, and one that
-        fails there moves the figure up by doubling steps and a bisection of its own."""
+        fails there moves the figure up by doubling steps and a bisection of its own. bracket replaces the range of s,
+        which by default runs from HOLD_SPAN_NS after the ramps part to SETUP_SPAN_NS before they meet."""
         vdd = self.vdd
         clock_slew, data_slew = CONSTRAINT_SLEWS_NS[row], CONSTRAINT_SLEWS_NS[column]
         clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
-        low = -(clock_ramp / 2 + data_ramp / 2 + HOLD_SPAN_NS * 1e-9)
-        high = clock_ramp / 2 + data_ramp / 2 + SETUP_SPAN_NS * 1e-9
+        low, high = bracket or (-(clock_ramp / 2 + data_ramp / 2 + HOLD_SPAN_NS * 1e-9), clock_ramp / 2 + data_ramp / 2 + SETUP_SPAN_NS * 1e-9)
         middle = LEAD_NS * 1e-9 + data_ramp / 2 + high
         end = max(middle + clock_ramp / 2 + SEARCH_EVALUATE_NS * 1e-9, middle - low + data_ramp / 2 + SEARCH_PRECHARGE_NS * 1e-9)
         old, new = (0, 1) if way == "rise" else (1, 0)
         candidates = [vector[:pin] + (old,) + vector[pin + 1:] for vector in deciding(self.personality, pin)]
-        tag = f"k{pin}{way[0]}{row}{column}"
+        tag = f"constraint{pin}_{way}_{row}{column}"
         title = (f"Setup and hold of IN{pin} {'rising' if way == 'rise' else 'falling'}, CLK slew {clock_slew:g} ns, "
                  f"IN{pin} slew {data_slew:g} ns")
         count = search_steps(low, high)
@@ -446,8 +470,7 @@ class Deck:
 
         def targets(vector):
             return [(node, number(level * vdd), number(start), number(deadline), number(end))
-                    for node, level in expected(self.personality, vector, 1).items()
-                    if not node.startswith("xdut.lit") or node in (f"xdut.lit_t{pin}", f"xdut.lit_c{pin}")]
+                    for node, level in expected(self.personality, vector, 1, literals=False).items()]
 
         def evaluate(value, vector):
             """Run at s = value with the side inputs of vector, and set const.setup and const.hold."""
@@ -462,62 +485,62 @@ class Deck:
 
         data = Wave(old * vdd).edge(middle, data_ramp, new * vdd, -1.0)
         clock = Wave(0.0).edge(middle, clock_ramp, vdd)
-        state = [f"{tag}_{kind}_{what}" for kind in ("su", "ho")
+        state = [f"{tag}_{kind}_{what}" for kind in ("setup", "hold")
                  for what in ("lo", "hi", "bottom", "top", "ok", "steps", "screened", "extended", "failed", "worst")]
         self.control += ["", f"* {title}"] + self.constants(state + [f"{tag}_runs", "setup", "hold", "wave", "probe", "found", "span"])
         self.control += [f"compose {tag}_{part} values {listed(values)}" for part, values in zip(("base", "plus", "minus"), data.parts())]
-        self.control += [f"let {tag}_{kind}_{end_name} = {number(value)}" for kind in ("su", "ho")
+        self.control += [f"let {tag}_{kind}_{end_name} = {number(value)}" for kind in ("setup", "hold")
                          for end_name, value in (("lo", low), ("hi", high))]
-        self.control += [f"let {tag}_{kind}_worst = {index(candidates[0])}" for kind in ("su", "ho")]
+        self.control += [f"let {tag}_{kind}_worst = {index(candidates[0])}" for kind in ("setup", "hold")]
         self.control += self.loads(SEARCH_LOAD_PF) + [self.clock(clock)] + side(candidates[0])
 
         # Both ends on the first vector
-        su, ho = f"const.{tag}_su", f"const.{tag}_ho"
-        self.control += evaluate(number(low), candidates[0]) + [f"let {su}_bottom = const.setup", f"let {ho}_bottom = const.hold"]
-        self.control += evaluate(number(high), candidates[0]) + [f"let {su}_top = const.setup", f"let {ho}_top = const.hold"]
+        setup, hold = f"const.{tag}_setup", f"const.{tag}_hold"
+        self.control += evaluate(number(low), candidates[0]) + [f"let {setup}_bottom = const.setup", f"let {hold}_bottom = const.hold"]
+        self.control += evaluate(number(high), candidates[0]) + [f"let {setup}_top = const.setup", f"let {hold}_top = const.hold"]
         self.steps += 2 * math.ceil(end / SEARCH_STEP_S)
 
         # Bisections on the first vector, one run for both while their midpoints agree
-        self.control += [f"let {su}_ok = ({su}_bottom lt 0.5) * ({su}_top gt 0.5)",
-                         f"let {ho}_ok = ({ho}_bottom gt 0.5) * ({ho}_top lt 0.5)",
-                         f"while {su}_steps lt {count}",
-                         f"  if {su}_ok gt 0.5"]
-        self.control += ["    " + line for line in evaluate(f"({su}_lo + {su}_hi) / 2", candidates[0])]
+        self.control += [f"let {setup}_ok = ({setup}_bottom lt 0.5) * ({setup}_top gt 0.5)",
+                         f"let {hold}_ok = ({hold}_bottom gt 0.5) * ({hold}_top lt 0.5)",
+                         f"while {setup}_steps lt {count}",
+                         f"  if {setup}_ok gt 0.5"]
+        self.control += ["    " + line for line in evaluate(f"({setup}_lo + {setup}_hi) / 2", candidates[0])]
         self.control += ["    if const.setup gt 0.5",
-                         f"      let {su}_hi = const.x",
+                         f"      let {setup}_hi = const.x",
                          "    else",
-                         f"      let {su}_lo = const.x",
+                         f"      let {setup}_lo = const.x",
                          "    end",
-                         f"    if ({ho}_ok gt 0.5) * (abs(({ho}_lo + {ho}_hi) / 2 - const.x) lt 1e-16)",
+                         f"    if ({hold}_ok gt 0.5) * (abs(({hold}_lo + {hold}_hi) / 2 - const.x) lt 1e-16)",
                          "      if const.hold gt 0.5",
-                         f"        let {ho}_lo = const.x",
+                         f"        let {hold}_lo = const.x",
                          "      else",
-                         f"        let {ho}_hi = const.x",
+                         f"        let {hold}_hi = const.x",
                          "      end",
-                         f"      let {ho}_steps = {ho}_steps + 1",
+                         f"      let {hold}_steps = {hold}_steps + 1",
                          "    end",
                          "  end",
-                         f"  if ({ho}_ok gt 0.5) * ({ho}_steps lt {su}_steps + 1)"]
-        self.control += ["    " + line for line in evaluate(f"({ho}_lo + {ho}_hi) / 2", candidates[0])]
+                         f"  if ({hold}_ok gt 0.5) * ({hold}_steps lt {setup}_steps + 1)"]
+        self.control += ["    " + line for line in evaluate(f"({hold}_lo + {hold}_hi) / 2", candidates[0])]
         self.control += ["    if const.hold gt 0.5",
-                         f"      let {ho}_lo = const.x",
+                         f"      let {hold}_lo = const.x",
                          "    else",
-                         f"      let {ho}_hi = const.x",
+                         f"      let {hold}_hi = const.x",
                          "    end",
-                         f"    let {ho}_steps = {ho}_steps + 1",
+                         f"    let {hold}_steps = {hold}_steps + 1",
                          "  end",
-                         f"  let {su}_steps = {su}_steps + 1",
+                         f"  let {setup}_steps = {setup}_steps + 1",
                          "end"]
         self.steps += math.ceil(1.2 * count) * math.ceil(end / SEARCH_STEP_S)
 
         # Every other vector at each figure
         for vector in candidates[1:]:
             self.control += side(vector)
-            for kind, verdict, working, failing, sign in (("su", "setup", "hi", "lo", 1), ("ho", "hold", "lo", "hi", -1)):
+            for kind, working, failing, sign in (("setup", "hi", "lo", 1), ("hold", "lo", "hi", -1)):
                 state_name = f"const.{tag}_{kind}"
                 self.control += [f"if {state_name}_ok gt 0.5"]
                 self.control += ["  " + line for line in evaluate(f"{state_name}_{working}", vector)]
-                self.control += [f"  if const.{verdict} gt 0.5",
+                self.control += [f"  if const.{kind} gt 0.5",
                                  f"    let {state_name}_screened = {state_name}_screened + 1",
                                  "  else",
                                  f"    let {state_name}_extended = {state_name}_extended + 1",
@@ -533,10 +556,10 @@ class Deck:
                                  f"        let const.probe = {limit}",
                                  "      end"]
                 self.control += ["      " + line for line in evaluate("const.probe", vector)]
-                self.control += [f"      if const.{verdict} gt 0.5",
+                self.control += [f"      if const.{kind} gt 0.5",
                                  f"        let {state_name}_{working} = const.probe",
                                  "        let const.found = 1",
-                                 f"      else",
+                                 "      else",
                                  f"        let {state_name}_{failing} = const.probe",
                                  f"        if const.probe eq {limit}",
                                  f"          let {state_name}_failed = 1",
@@ -546,7 +569,7 @@ class Deck:
                                  "    end",
                                  f"    while ({state_name}_failed lt 0.5) * (abs({state_name}_hi - {state_name}_lo) gt {number(RESOLUTION_S * (1 + 1e-6))})"]
                 self.control += ["      " + line for line in evaluate(f"({state_name}_lo + {state_name}_hi) / 2", vector)]
-                self.control += [f"      if const.{verdict} gt 0.5",
+                self.control += [f"      if const.{kind} gt 0.5",
                                  f"        let {state_name}_{working} = const.x",
                                  "      else",
                                  f"        let {state_name}_{failing} = const.x",
@@ -557,11 +580,11 @@ class Deck:
                                  "end"]
             self.steps += 2 * math.ceil(end / SEARCH_STEP_S)
         self.control.append("setplot const")
-        for kind in ("su", "ho"):
+        for kind in ("setup", "hold"):
             printed = [f"{tag}_{kind}_{what}" for what in ("lo", "hi", "bottom", "top", "steps", "screened", "extended", "failed", "worst")]
             self.control.append(f"print {' '.join(printed)}")
             for name in printed:
-                self.names[name] = f"{title}, {'setup' if kind == 'su' else 'hold'}, {name.rsplit('_' + kind + '_', 1)[1].replace('_', ' ')}"
+                self.names[name] = f"{title}, {kind}, {name.rsplit('_' + kind + '_', 1)[1].replace('_', ' ')}"
         self.control.append(f"print {tag}_runs")
         self.names[f"{tag}_runs"] = f"{title}, runs"
         self.plan["searches"].append({"tag": tag, "pin": pin, "way": way, "row": row, "column": column, "bracket": (low, high),
@@ -581,12 +604,12 @@ class Deck:
         high_top = length + SEARCH_EVALUATE_NS * 1e-9
         low_top = length + SEARCH_PRECHARGE_NS * 1e-9
         bottom = length / 2
-        tag = f"w{row}"
+        tag = f"width{row}"
         title = f"CLK pulse widths, CLK slew {slew:g} ns"
         every = vectors(personality)
         runs = {kind: Sequence(self, kind, length, high_top, low_top, every) for kind in ("high", "low")}
         generous = runs["high"].at(high_top)
-        state = [f"{tag}_{short}_{what}" for short in ("hi", "lo")
+        state = [f"{tag}_{kind}_{what}" for kind in ("high", "low")
                  for what in ("top", "chosen", "metric", "pre_lo", "pre_hi", "pre_steps", "figure", "lo", "hi", "lo_works",
                               "hi_works", "runs", "bottom")]
         self.control += ["", f"* {title}"] + self.constants(state + ["verdict", "runend", "metric", "found", "span", "probe"])
@@ -596,16 +619,16 @@ class Deck:
 
         # Generous run: the verdict of each kind and the slowest cycle of each
         self.control += runs["high"].run(number(high_top), "verdict")
-        self.control += [f"let const.{tag}_hi_top = const.verdict", "let const.verdict = 1"]
-        self.control += judge(generous.low_targets(), self.vdd, "verdict") + [f"let const.{tag}_lo_top = const.verdict"]
-        self.control += generous.slowest(f"const.{tag}_hi", f"const.{tag}_lo") + ["destroy all"]
+        self.control += [f"let const.{tag}_high_top = const.verdict", "let const.verdict = 1"]
+        self.control += judge(generous.low_targets(), self.vdd, "verdict") + [f"let const.{tag}_low_top = const.verdict"]
+        self.control += generous.slowest(f"const.{tag}_high", f"const.{tag}_low") + ["destroy all"]
         self.steps += math.ceil(generous.end / SEARCH_STEP_S)
 
-        for kind, short, top in (("high", "hi", high_top), ("low", "lo", low_top)):
-            name = f"const.{tag}_{short}"
+        for kind, top in (("high", high_top), ("low", low_top)):
+            name = f"const.{tag}_{kind}"
             sequence = runs[kind]
             count = search_steps(bottom, top)
-            alone = Cycle(self, kind, length, high_top, every, f"{tag}{kind}")
+            alone = Cycle(self, kind, length, high_top, every, f"{tag}_{kind}")
 
             # Bisection on the slowest cycle alone
             self.control += alone.parts()
@@ -677,7 +700,7 @@ class Deck:
                              "  end",
                              "end"]
             self.steps += 3 * math.ceil(sequence.longest(top) / SEARCH_STEP_S)
-            self.plan["pulses"].append({"tag": tag, "kind": kind, "short": short, "row": row, "bracket": (bottom, top), "count": count,
+            self.plan["pulses"].append({"tag": tag, "kind": kind, "row": row, "bracket": (bottom, top), "count": count,
                                         "title": f"{title}, {kind} width"})
         self.control.append("setplot const")
         for position in range(0, len(state), 7):
@@ -696,7 +719,7 @@ class Sequence:
     def __init__(self, deck, kind, length, high_top, low_top, every):
         self.deck, self.kind, self.length, self.every = deck, kind, length, every
         self.vdd = deck.vdd
-        self.prefix = f"seq_{kind}_{round(length * 1e15)}"
+        self.prefix = f"sequence_{kind}_{round(length * 1e15)}"
         first = LEAD_NS * 1e-9 + length / 2
         cycles = len(every)
         if kind == "high":
@@ -821,14 +844,14 @@ class Sequence:
         return found
 
     def low_targets(self):
-        """Each cycle's literals, products and outputs while CLK is high: in their bands before the high phase ends,
+        """Each cycle's buffered products and outputs while CLK is high: in their bands before the high phase ends,
         and kept until it ends."""
         found = []
         length = self.length
         for cycle, vector in enumerate(self.every):
             start = moved(self.rises[cycle][0] - length / 2, self.rises[cycle][1])
             stop = moved(self.falls[cycle][0] - length / 2, self.falls[cycle][1])
-            for node, level in expected(self.deck.personality, vector, 1).items():
+            for node, level in expected(self.deck.personality, vector, 1, literals=False).items():
                 found.append((node, number(level * self.vdd), start, f"{stop} - {number(QUIET_NS * 1e-9)}", stop))
         return found
 
@@ -874,7 +897,7 @@ class Cycle:
     def __init__(self, deck, kind, length, high_top, every, prefix):
         self.deck, self.kind, self.length, self.high_top, self.every = deck, kind, length, high_top, every
         self.vdd = deck.vdd
-        self.prefix = f"{prefix}_one"
+        self.prefix = f"{prefix}_alone"
         self.rise = LEAD_NS * 1e-9 + length / 2
         quick = ramp(INPUT_SLEW_NS)
         change = self.rise + HOLD_AFTER_NS * 1e-9
@@ -921,8 +944,8 @@ class Cycle:
             lines += [f"compose {self.prefix}_before{pin} values {listed(levels[:1] + levels[:-1])}",
                       f"compose {self.prefix}_now{pin} values {listed(levels)}",
                       f"compose {self.prefix}_next{pin} values {listed(levels[1:] + levels[-1:])}"]
-        for node in expected(personality, self.every[0], 1):
-            levels = [expected(personality, vector, 1)[node] * vdd for vector in self.every]
+        for node in expected(personality, self.every[0], 1, literals=False):
+            levels = [expected(personality, vector, 1, literals=False)[node] * vdd for vector in self.every]
             lines.append(f"compose {self.prefix}_{node.replace('xdut.', '')} values {listed(levels)}")
         return lines
 
@@ -957,7 +980,7 @@ class Cycle:
             start = moved(self.second[0] - length / 2, 1)
             stop = f"({end} - {quiet})"
             targets = [(node, f"const.{prefix}_{node.replace('xdut.', '')}[{chosen}]", start, f"{stop} - {quiet}", stop)
-                       for node in expected(self.deck.personality, self.every[0], 1)]
+                       for node in expected(self.deck.personality, self.every[0], 1, literals=False)]
         return lines + judge(targets, vdd, "verdict") + ["destroy all"]
 
 
@@ -979,15 +1002,16 @@ def tables(session):
 
 
 def units(personality):
-    """The searches of a corner, each a function that writes one input's constraints or one CLK slew's widths into a deck."""
+    """The searches of a corner, each a function that writes the constraints of one input and one edge, or one CLK
+    slew's widths, into a deck."""
     found = []
     for pin in range(personality.inputs):
-        def constraints(session, pin=pin):
-            for way in ("rise", "fall"):
+        for way in ("rise", "fall"):
+            def constraints(session, pin=pin, way=way):
                 for row in range(len(CONSTRAINT_SLEWS_NS)):
                     for column in range(len(CONSTRAINT_SLEWS_NS)):
                         session.constraint(pin, way, row, column)
-        found.append(constraints)
+            found.append(constraints)
     for row in range(len(PULSE_SLEWS_NS)):
         found.append(lambda session, row=row: session.pulse(row))
     return found
@@ -1016,15 +1040,20 @@ def parts(netlist, corner, personality=PERSONALITY):
                 for number_of in range(PARTS)]
     tables(sessions[0])
 
-    # Count each unit's steps on a deck of its own, then write it into its part.
-    found = units(personality)
-    costs = []
-    for unit in found:
+    # Write each unit on a deck of its own to count its steps, then append it to its part.
+    written = []
+    for unit in units(personality):
         alone = Deck(netlist, corner, personality)
         unit(alone)
-        costs.append(alone.steps)
-    for unit, number_of in zip(found, job.spread(costs, [sessions[0].steps] + [0] * (PARTS - 1))):
-        unit(sessions[number_of])
+        written.append(alone)
+    for alone, number_of in zip(written, job.spread([alone.steps for alone in written], [sessions[0].steps] + [0] * (PARTS - 1))):
+        sessions[number_of].absorb(alone)
+
+    # Refuse a session with no run, which ngspice would stop on with no clearer word
+    idle = [number_of + 1 for number_of, session in enumerate(sessions) if not session.steps]
+    if idle:
+        raise CharacterisationError(f"{cell} at {corner.name}: parts {idle} of {PARTS} hold no run; "
+                                    f"the {len(written)} searches can't fill {PARTS - 1} sessions")
 
     # Add the leakage last, since it switches its session to gear integration.
     sessions[0].leakage()
@@ -1055,8 +1084,8 @@ def constraint_figures(values, search, where):
     tag, place = search["tag"], f"{where}, {search['title']}"
     low, high = search["bracket"]
     figures = {}
-    for kind, label, working in (("su", "setup", (0, 1)), ("ho", "hold", (1, 0))):
-        name = f"{tag}_{kind}"
+    for label, working in (("setup", (0, 1)), ("hold", (1, 0))):
+        name = f"{tag}_{label}"
         bottom, top = values[f"{name}_bottom"], values[f"{name}_top"]
         ends = (int(bottom > 0.5), int(top > 0.5))
         vector = search["candidates"][0]
@@ -1082,14 +1111,14 @@ def constraint_figures(values, search, where):
                                         f"not within {RESOLUTION_S:g} s inside its bracket")
         if int(values[f"{name}_worst"]) not in search["candidates"]:
             raise CharacterisationError(f"{place}: the {label}'s worst vector {values[f'{name}_worst']:g} is not one of its candidates")
-        figures[label] = {"figure": found_high if kind == "su" else -found_low, "vector": int(values[f"{name}_worst"]),
+        figures[label] = {"figure": found_high if label == "setup" else -found_low, "vector": int(values[f"{name}_worst"]),
                           "extended": int(values[f"{name}_extended"])}
     return figures
 
 
 def pulse_figure(values, search, where):
     """The width of a finished pulse search, after checking its ends and bracket."""
-    name, place = f"{search['tag']}_{search['short']}", f"{where}, {search['title']}"
+    name, place = f"{search['tag']}_{search['kind']}", f"{where}, {search['title']}"
     bottom, top = search["bracket"]
     if values[f"{name}_top"] < 0.5:
         raise CharacterisationError(f"{place}: the vectors do not come out right at the generous width {top * 1e12:.1f} ps")
@@ -1124,14 +1153,14 @@ def read(values, session, where):
         level, vector = state["clock"], state["vector"]
         place = f"{where}, leakage in state {state_when(level, vector)}"
         for node, share in expected(personality, vector, level).items():
-            settled(values[f"leak_{number_of}_{node.replace('xdut.', '')}"], share * vdd, vdd, f"{place}, {node.replace('xdut.', '')}")
+            settled(values[f"leakage{number_of}_{node.replace('xdut.', '')}"], share * vdd, vdd, f"{place}, {node.replace('xdut.', '')}")
         if level:
-            now, earlier = values[f"leak_{number_of}_supply"], values[f"leak_{number_of}_earlier"]
+            now, earlier = values[f"leakage{number_of}_supply"], values[f"leakage{number_of}_earlier"]
             if abs(now - earlier) > LEAKAGE_SETTLED_SHARE * abs(now):
                 raise CharacterisationError(f"{place}: the supply current moved from {-earlier * 1e12:.2f} to {-now * 1e12:.2f} pA "
                                             f"over the last {LEAKAGE_PHASE_NS} ns, so it has not settled")
-        current = values[f"leak_{number_of}_supply"] + level * values[f"leak_{number_of}_clock"]
-        current += sum(bit * values[f"leak_{number_of}_in{pin}"] for pin, bit in enumerate(vector))
+        current = values[f"leakage{number_of}_supply"] + level * values[f"leakage{number_of}_clock"]
+        current += sum(bit * values[f"leakage{number_of}_in{pin}"] for pin, bit in enumerate(vector))
         result["leakage"].append({"clock": level, "vector": list(vector), "when": state_when(level, vector), "power_w": -vdd * current + 0.0})
 
     # Delays at the centre and the corners, every switching vector
@@ -1143,18 +1172,18 @@ def read(values, session, where):
         place = f"{where}, CLK arcs at vector {vector}, slew {SLEWS_NS[run['row']]:g} ns, load {LOADS_PF[run['column']]:g} pF"
         bits = pla.evaluate(personality, vectors(personality)[vector])
         for output, bit in enumerate(bits):
+            name = f"{tag}_out{output}"
             if not bit:
-                if values[f"{tag}_o{output}_mx"] > BAND_SHARE * vdd:
-                    raise CharacterisationError(f"{place}: OUT{output} rises to {values[f'{tag}_o{output}_mx']:.3f} V, where it must stay low")
+                if values[f"{name}_highest"] > BAND_SHARE * vdd:
+                    raise CharacterisationError(f"{place}: OUT{output} rises to {values[f'{name}_highest']:.3f} V, where it must stay low")
                 continue
-            settled(values[f"{tag}_o{output}_rl"], vdd, vdd, f"{place}, OUT{output} before CLK falls")
-            settled(values[f"{tag}_o{output}_fl"], 0.0, vdd, f"{place}, OUT{output} at the end")
-            for edge in ("r", "f"):
-                if values[f"{tag}_o{output}_{edge}s"] <= 0:
-                    raise CharacterisationError(f"{place}: OUT{output} slew {values[f'{tag}_o{output}_{edge}s']:g} s is not positive")
-            static[(vector, run["row"], run["column"], output)] = {
-                "rise": (values[f"{tag}_o{output}_rd"], values[f"{tag}_o{output}_rs"]),
-                "fall": (values[f"{tag}_o{output}_fd"], values[f"{tag}_o{output}_fs"])}
+            settled(values[f"{name}_rise_level"], vdd, vdd, f"{place}, OUT{output} before CLK falls")
+            settled(values[f"{name}_fall_level"], 0.0, vdd, f"{place}, OUT{output} at the end")
+            for edge in ("rise", "fall"):
+                if values[f"{name}_{edge}_slew"] <= 0:
+                    raise CharacterisationError(f"{place}: OUT{output} slew {values[f'{name}_{edge}_slew']:g} s is not positive")
+            static[(vector, run["row"], run["column"], output)] = {edge: (values[f"{name}_{edge}_delay"], values[f"{name}_{edge}_slew"])
+                                                                  for edge in ("rise", "fall")}
 
     # The slowest vectors at the centre, which ngspice picked for the other points, and at the corners
     picks = {}
@@ -1189,13 +1218,12 @@ def read(values, session, where):
                         figures = [static[(vector, row, column, output)][edge] for vector in candidates]
                         delay, slew = figures[slowest([figure[0] for figure in figures])]
                     else:
-                        tag = f"p{row}{column}_o{output}_{'a' if edge == 'rise' else 'b'}_o{output}"
+                        name = f"picked{row}{column}_{'rising' if edge == 'rise' else 'falling'}_out{output}"
                         place = f"{where}, OUT{output} {edge} at slew {SLEWS_NS[row]:g} ns, load {LOADS_PF[column]:g} pF"
-                        code = edge[0]
                         if edge == "rise":
-                            settled(values[f"{tag}_rl"], vdd, vdd, f"{place}, before CLK falls")
-                        settled(values[f"{tag}_fl"], 0.0, vdd, f"{place}, at the end")
-                        delay, slew = values[f"{tag}_{code}d"], values[f"{tag}_{code}s"]
+                            settled(values[f"{name}_rise_level"], vdd, vdd, f"{place}, before CLK falls")
+                        settled(values[f"{name}_fall_level"], 0.0, vdd, f"{place}, at the end")
+                        delay, slew = values[f"{name}_{edge}_delay"], values[f"{name}_{edge}_slew"]
                         if slew <= 0:
                             raise CharacterisationError(f"{place}: slew {slew:g} s is not positive")
                     tables_of[f"cell_{edge}"][row][column] = delay
@@ -1208,14 +1236,15 @@ def read(values, session, where):
     charges = {"rise": [], "fall": []}
     for run in plan["delay"]:
         if "vector" in run and (run["row"], run["column"]) == CENTRE:
-            charges["rise"].append(-values[f"{run['tag']}_qr"] / vdd)
-            charges["fall"].append(values[f"{run['tag']}_qf"] / vdd)
+            charges["rise"].append(-values[f"{run['tag']}_charge_rise"] / vdd)
+            charges["fall"].append(values[f"{run['tag']}_charge_fall"] / vdd)
     pins = {"CLK": {"rise_capacitance_f": max(charges["rise"]), "fall_capacitance_f": max(charges["fall"])}}
     for pin in plan["capacitance"]:
-        pins[f"IN{pin}"] = {"rise_capacitance_f": max(-values[f"c{pin}_lr"], -values[f"c{pin}_hr"]) / vdd,
-                            "fall_capacitance_f": max(values[f"c{pin}_lf"], values[f"c{pin}_hf"]) / vdd,
-                            "clock_low_f": (-values[f"c{pin}_lr"] + values[f"c{pin}_lf"]) / (2 * vdd),
-                            "clock_high_f": (-values[f"c{pin}_hr"] + values[f"c{pin}_hf"]) / (2 * vdd)}
+        charge = {(clock, edge): values[f"capacitance{pin}_{clock}_{edge}"] for clock in ("low", "high") for edge in ("rise", "fall")}
+        pins[f"IN{pin}"] = {"rise_capacitance_f": max(-charge[("low", "rise")], -charge[("high", "rise")]) / vdd,
+                            "fall_capacitance_f": max(charge[("low", "fall")], charge[("high", "fall")]) / vdd,
+                            "clock_low_f": (-charge[("low", "rise")] + charge[("low", "fall")]) / (2 * vdd),
+                            "clock_high_f": (-charge[("high", "rise")] + charge[("high", "fall")]) / (2 * vdd)}
     for name, figures in pins.items():
         for key in ("rise_capacitance_f", "fall_capacitance_f"):
             if not figures[key] > 0:
@@ -1299,8 +1328,6 @@ def run(corner, folder, netlist=EXTRACTED, ngspice="ngspice", jobs=1):
 
     A result in the folder whose inputs are the same is returned without a new run. seconds is the time of the
     parts together, and each part's time is printed as it ends."""
-    from concurrent.futures import ThreadPoolExecutor
-
     planned = parts(netlist, corner)
     key = inputs_key(planned, netlist)
     earlier = job.stored(folder, key)
@@ -1327,15 +1354,6 @@ def run(corner, folder, netlist=EXTRACTED, ngspice="ngspice", jobs=1):
 def library_name(corner):
     """The macro's Liberty library name at a corner, as uplatile_pla_wake_4x6x3__tt_025C_1v80."""
     return f"{CELL}__{corner.library.removeprefix('uplatile__')}"
-
-
-def row_table(kind, template, index_1, data, scale, indent):
-    """A table of one index."""
-    pad = " " * indent
-    return [f"{pad}{kind} (\"{template}\") {{",
-            f"{pad}    index_1(\"{', '.join(liberty.number(value) for value in index_1)}\");",
-            f"{pad}    values(\"{', '.join(liberty.number(value / scale) for value in data)}\");",
-            f"{pad}}}"]
 
 
 def library(result, corner, area, generator=liberty.GENERATOR):
@@ -1444,26 +1462,29 @@ def cell_lines(result, area):
 
 # Verilog
 
-def interpolated(table, index, slew_ns):
-    """A constraint table's value at one slew of both indices, by bilinear interpolation, within the table's range."""
-    def place(value):
-        for position in range(len(index) - 1):
-            if value <= index[position + 1] or position == len(index) - 2:
-                share = (value - index[position]) / (index[position + 1] - index[position])
-                return position, min(max(share, 0.0), 1.0)
-        return 0, 0.0
-    row, across = place(slew_ns)
-    column, down = place(slew_ns)
+def between(index, value):
+    """The lower index position and the share towards the next for a value, held at the index's ends."""
     if len(index) == 1:
-        return table[0][0]
-    top = table[row][column] * (1 - down) + table[row][column + 1] * down
-    bottom = table[row + 1][column] * (1 - down) + table[row + 1][column + 1] * down
-    return top * (1 - across) + bottom * across
+        return 0, 0.0
+    position = max(0, min(len(index) - 2, sum(1 for point in index[1:-1] if point <= value)))
+    share = (value - index[position]) / (index[position + 1] - index[position])
+    return position, min(max(share, 0.0), 1.0)
+
+
+def interpolated(values, index, value):
+    """A table of one index at a value, by linear interpolation within the table's range."""
+    position, share = between(index, value)
+    return values[position] if len(index) == 1 else values[position] * (1 - share) + values[position + 1] * share
+
+
+def interpolated_table(table, index, value):
+    """A table of two equal indices at the same value on both, by bilinear interpolation within the table's range."""
+    return interpolated([interpolated(row, index, value) for row in table], index, value)
 
 
 def specify(result):
-    """Specify lines in ns: CLK to each output at the centre of the grid, and each input's setup and hold at the
-    centre's slew, the worse of a rising and a falling input."""
+    """Specify lines in ns: CLK to each output at the centre of the grid, each input's setup and hold at the centre's
+    slew on both indices, the worse of a rising and a falling input, and CLK's widths at the centre's slew."""
     row, column = result["specify_point"]
     slew = result["slews_ns"][row]
     lines = []
@@ -1472,14 +1493,14 @@ def specify(result):
         fall = arc["cell_fall"][row][column] / liberty.TIME_NS
         lines.append(f"(CLK => {arc['pin']}) = ({rise:.3f}, {fall:.3f});")
     for entry in result["constraints"]:
-        figure = worst([interpolated(entry[f"{way}_constraint"], entry["slews_ns"], slew) for way in ("rise", "fall")]) / liberty.TIME_NS
+        figure = worst([interpolated_table(entry[f"{way}_constraint"], entry["slews_ns"], slew) for way in ("rise", "fall")]) / liberty.TIME_NS
         if entry["timing_type"] == "setup_rising":
             lines.append(f"$setup({entry['pin']}, posedge CLK, {figure:.3f});")
         else:
             lines.append(f"$hold(posedge CLK, {entry['pin']}, {figure:.3f});")
     width = result["pulse_widths"]
     for kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
-        figure = worst(width[kind]) / liberty.TIME_NS
+        figure = interpolated(width[kind], width["slews_ns"], slew) / liberty.TIME_NS
         lines.append(f"$width({edge} CLK, {figure:.3f});")
     return lines
 
@@ -1543,8 +1564,6 @@ def summary(result):
 
 
 def main(argv=None):
-    import os
-
     parser = argparse.ArgumentParser(prog=GENERATOR, description=f"Characterise {CELL} at each corner and write its Liberty and Verilog.")
     parser.add_argument("--netlist", default=str(EXTRACTED), help="netlist of the macro (default: the extracted one)")
     parser.add_argument("--corner", action="append", help="corner name (default: every corner)")

@@ -2,7 +2,7 @@
 
 uplatile is a 12-track standard-cell library for the SKY130 process (sky130A) and a generator of clock-delayed PLA macros tiled from its own leaf cells. It is made for an always-on controller that sleeps most of its life, so sleep leakage is the figure that the library is judged by. The project's own Python code draws every layout with gdsfactory, and the machine's `signoff` command proves it.
 
-This step holds the ten row cells with their timing and power views, a routed block that uses them all beside the same block built from the kit's cells, and the first PLA macro as a netlist of tile schematics, proven on its schematic at tt and ss. The macro's five logic tiles are drawn, characterised and signed off on their own. Its plane tiles are not drawn yet, so the macro has no layout and is not signed off. `doc/pla.md` describes it.
+This step holds the ten row cells with their timing and power views, a routed block that uses them all beside the same block built from the kit's cells, and the first PLA macro, `uplatile_pla_wake_4x6x3`. The macro is drawn from its personality by abutment of the project's own tiles, extracted, characterised at tt and ss and signed off whole. Its vectors and race benches have run on its schematic so far, not yet on its extracted netlist, and it is not yet placed in the block. `doc/pla.md` describes it.
 
 | Cell | Function | Sites | Size (um) | Devices |
 |---|---|---|---|---|
@@ -19,7 +19,7 @@ This step holds the ten row cells with their timing and power views, a routed bl
 
 The logic cells are sized for sleep leakage by the study in `doc/sizing.md`, and `doc/leakage.md` sets each cell beside the kit's.
 
-The PLA logic tiles share the drawing primitives of the row cells, but each is a block of its own, 2.72 um high, that ties its own wells. They are parts of the macro, and the block flow never places them.
+The PLA logic tiles share the drawing primitives of the row cells, but each is a block of its own, 2.72 um high, that ties its own wells. They are parts of the macro, and the block flow never places them. The plane tiles (crosspoints, column and row heads, keepers and taps) are signed off in the macro, and `doc/datasheets/plane_tiles.md` describes them.
 
 | Tile | Function | Sites | Size (um) |
 |---|---|---|---|
@@ -34,13 +34,13 @@ The row template, `templates/uplatile12t.toml`, fixes the site (0.46 um by 4.08 
 | Document | Holds |
 |---|---|
 | `doc/library.md` | the user guide |
-| `doc/datasheets/` | one page per cell and logic tile: layout, function, pins, area, delay, slew and leakage, beside the kit |
-| `doc/images/` | KLayout pictures of each cell and logic tile, of the routed block and of one of its rows, drawn by `python -m uplatile.pictures` |
+| `doc/datasheets/` | one page per cell and logic tile: layout, function, pins, area, delay, slew and leakage, beside the kit, and one page of the plane tiles |
+| `doc/images/` | KLayout pictures of each cell and tile, of the routed block and of one of its rows, and of the first macro and a corner of each plane, drawn by `python -m uplatile.pictures` |
 | `doc/block.md` | the routed block: its design, ports, area, slack and leakage beside the same block in sky130_fd_sc_hd |
 | `doc/leakage.md` | the leakage of every cell in each input state beside the kit's cells, at tt and ss |
 | `doc/effort.md` | the fitted delay line tau = tau_int + R_eff C of `uplatile__inv_2` at tt and ss |
 | `doc/sizing.md` | the sizing study of the logic cells: off current split into channel and GIDL, FO4 delay of each pair, and the pick |
-| `doc/pla.md` | the user guide of the PLA macro: circuit, ports, tiles, the drawn logic tiles and their latch figures, personality format, benches and its figures on the schematic |
+| `doc/pla.md` | the user guide of the PLA macro: circuit, ports, tiles, the floorplan, the first macro's layout, pins, area and timing, personality format, benches and its figures on the schematic |
 | `doc/pla_schematic.md` | the first macro on its schematic: capacitances, line loads, sizes by logical effort and the delay chain swept at tt and ss |
 | `doc/design_review.rst` | the design review findings and the cases that cover them |
 
@@ -64,10 +64,10 @@ The Python environment in `.venv` is pinned in `requirements.txt`, made from `re
 
 | Command | What it does |
 |---|---|
-| `make` | makes `.venv` if it is missing, draws every cell and logic tile into `build/gds/`, writes the LEF and CDL views into `build/views/`, extracts each with `signoff extract`, characterises them into the Liberty files and timed Verilog models in `build/views/`, writes the first PLA macro's netlist into `build/pla/`, places and routes the block into `build/block/` and the kit's block into `build/block_kit/`, and checks that the block holds every row cell |
+| `make` | makes `.venv` if it is missing, draws every cell and tile and the first PLA macro into `build/gds/`, writes the LEF and CDL views into `build/views/`, extracts each with `signoff extract`, characterises the cells, the logic tiles and the macro into the Liberty files and timed Verilog models in `build/views/`, writes the first PLA macro's netlist into `build/pla/`, places and routes the block into `build/block/` and the kit's block into `build/block_kit/`, and checks that the block holds every row cell |
 | `make check` | builds as `make` does, runs the tests, then runs `signoff run signoff/uplatile.toml` whole and prints the open items |
 
-`make check` fails when the sign-off verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make block` places and routes the two blocks alone, after it builds the library. `make pla` writes the macro's netlist alone, and `make pla-study` proves it on its schematic through `signoff sim --schematic` and writes `doc/pla_schematic.md`. `make docs` renews the generated pages, `doc/block.md` and `doc/pla_schematic.md` among them.
+`make check` fails when the sign-off verdict is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make block` places and routes the two blocks alone, after it builds the library. `make pla` writes the macro's netlist alone, `make macro-gds` draws its layout alone, and `make pla-study` proves it on its schematic through `signoff sim --schematic` and writes `doc/pla_schematic.md`. `make docs` renews the generated pages, `doc/block.md` and `doc/pla_schematic.md` among them.
 
 While you work on one cell, `make gds CELL=uplatile__inv_2` redraws that cell's GDS alone. When you change a layout or a schematic, run `make views` to renew the committed views in `views/`. The sign-off check `rebuilt` compares them with those in `build/views/`. Then run `make docs` to renew `doc/sizing.md`, `doc/leakage.md`, `doc/effort.md`, the pictures in `doc/images/` and the datasheets, each of which names the commit it was made on.
 
@@ -97,7 +97,7 @@ The detailed router runs with the fixed seed `OR_SEED = 1`. `flow/block.sh` skip
 
 | Folder | Holds |
 |---|---|
-| `uplatile/` | the Python package: template loader, layer map, drawing primitives, cell generators, view writers, characteriser, leakage bench, effort fit, datasheets, pictures, the block report, in `uplatile/tiles/` the generators of the PLA logic tiles, and in `uplatile/pla/` the personality reader, evaluator, tile schematics, netlist writer, logical-effort sizing and schematic study of the PLA macro |
+| `uplatile/` | the Python package: template loader, layer map, drawing primitives, cell generators, view writers, characteriser, leakage bench, effort fit, datasheets, pictures, the block report, in `uplatile/tiles/` the generators of the PLA tiles, and in `uplatile/pla/` the personality reader, evaluator, tile schematics, netlist writer, assembler, logical-effort sizing and schematic study of the PLA macro |
 | `templates/` | the row template |
 | `cells/` | the schematics of the row cells and the PLA tiles, written apart from the layouts |
 | `views/` | the committed LEF, CDL, Verilog and Liberty views, each with a header that names its generator |

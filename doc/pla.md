@@ -2,7 +2,7 @@
 
 The PLA macro computes a two-level function of its inputs, written as a Berkeley PLA personality file, with a clock-delayed dynamic PLA built from the library's own tiles. It follows the clock-delayed PLA of the thesis Structured Logic Arrays as an Alternative to Standard Cell ASIC (section 3.2, figures 3.2 to 3.4), with a latch on every input and a keeper on every dynamic line.
 
-This guide describes the circuit, its ports and tiles, the personality format, and how you build and prove the macro. In this release the macro exists as a netlist of tile schematics, proven on the schematic at tt and ss. Its five logic tiles are drawn and signed off on their own, but the plane tiles are not drawn yet, so the macro has no layout, LEF, Verilog or Liberty, and you can't place it in a block. `signoff/pending` lists what is still missing.
+This guide describes the circuit, its ports and tiles, the floorplan, the first macro, the personality format, and how you build and prove the macro. In this release the first macro, `uplatile_pla_wake_4x6x3`, is drawn by abutment of the project's tiles, extracted, characterised at tt and ss and listed in sign-off with its LEF, CDL, Verilog and Liberty. Its vectors and race benches have run on its schematic, not yet on its extracted netlist, and it is not yet placed in a block. `signoff/pending` lists what is still missing.
 
 ## Circuit
 
@@ -85,7 +85,7 @@ The first macro uses `uplatile_pla__clock_driver_3` and `uplatile_pla__output_in
 
 ## Logic tiles
 
-The five tiles with logic are drawn and signed off on their own. They are the input driver, the output inverter, the clock driver, the delay stage and the chain's final AND. The plane tiles (crosspoints, precharge, inter-plane buffer, OR keeper and macro tap) are not drawn yet.
+The five tiles with logic are drawn and signed off on their own. They are the input driver, the output inverter, the clock driver, the delay stage and the chain's final AND. The plane tiles are described in the next section.
 
 The generators are in `uplatile/tiles/`, and `uplatile.tiles.GENERATORS` lists the tiles that the first macro uses. They draw with the primitives in `uplatile/drawing.py`, which the row cells share. `make` draws each tile into `build/gds/`, writes its LEF, CDL and Verilog into `build/views/`, extracts it with `signoff extract` and characterises it into the library's Liberty files.
 
@@ -104,7 +104,7 @@ Every logic tile sits in the same frame, `uplatile/tiles/frame.py`, so that the 
 | Outline | every shape lies inside it, so the LEF size is the outline |
 | areaid.standardc | none, so every nfet is 0.42 um or wider and the kit's full rules apply |
 
-Tiles in a column are placed flipped in turn, as rows are. Two tiles that meet at a rail form a met1 rail 0.6 um wide, and the rail contacts of both keep the mcon spacing. Stacks were checked by signoff's drc in scratch configurations outside the project, with no error: the output inverter and the clock driver each between two flipped copies of itself, the input driver under a flipped copy, a delay stage under a flipped delay stage, a final AND under a flipped delay stage, and a delay stage beside a delay stage and beside a final AND. The macro's own drc covers the abutments it uses once it is drawn.
+Tiles in a column are placed flipped in turn, as rows are. Two tiles that meet at a rail form a met1 rail 0.6 um wide, and the rail contacts of both keep the mcon spacing. The macro's drc covers every abutment that the first macro uses.
 
 ### Ports
 
@@ -157,6 +157,126 @@ At the middle of the constraint grid (CLK and D slews of 100 ps, LIT loads of 8 
 
 Setup and hold add up to a few picoseconds, since the latch decides at one instant before CLK reaches half the supply. The setup of the macro's inputs adds the settling of the literal lines, which the macro's own Liberty measures.
 
+## Plane tiles
+
+The plane tiles repeat with the personality or fill the macro's bands. They are the AND and OR crosspoints, each present and empty in the same outline, the precharge of a product column and of an OR row with its foot, the inter-plane buffer with the product keeper, the OR keeper with its inverter, and the wire tiles: the macro taps and the two tiles that carry clk_or from the delay chain to the OR rows. [The plane tile datasheet](datasheets/plane_tiles.md) gives each one's picture, ports, devices and size.
+
+A plane tile is signed off in the macro, not alone. A lone crosspoint has no function to characterise, so the plane tiles have a LEF and, where they have devices, a CDL, but no Liberty or Verilog. The column heads carry no tap column of their own, because the tap columns tie their wells. `uplatile.tiles.PLANE` lists the plane tiles whose size is fixed, and `make` writes their LEF and CDL with the other views.
+
+## Macro floorplan
+
+`uplatile.pla.layout` places the tiles of a personality by abutment and draws no routing between them. Every port meets its tile's edge at a fixed place, so each tile connects to its neighbours where their edges touch. The figures that the tiles and the assembler share are in `uplatile/tiles/floorplan.py`.
+
+### Bands
+
+The macro is a stack of bands, each 2.72 um high, from the top down. Bands are flipped in turn, as rows are, so that two bands meet at a rail of one net.
+
+| Band | Orientation | Tiles from the left edge |
+|---|---|---|
+| one per input, the last input at the top | the first input's band has VGND at its bottom, then they alternate | the input driver, a tap, and two rows of AND crosspoints, the true literal's and the complement's |
+| column heads | flipped, VGND at the top, facing the AND plane | the clock driver and a tap that fills the input driver's width, the precharge of each product column, the delay stages and the final AND, and the clock turn |
+| inter-plane buffers, two bands | VPWR at both edges | a tap in each band, the inter-plane buffer of each product column, and the clock return under the delay chain |
+| one per output, the first output at the top | the first output's band has VPWR at its top, then they alternate | a tap, the OR crosspoints, the precharge of the OR row, the OR keeper, a tap that fills the row, and the output inverter at the right edge |
+
+A product column is 4 sites (1.84 um) wide in every band. A tap column of 2 sites stands at each end of the planes and after every 4 product columns, in every band, so that every device lies within the latch-up distance of a well tie. The input driver's band sets the width of the left column, and the delay chain sets the width of the right. The left column is empty below the column heads.
+
+### Lines
+
+| Line | Layer | Place |
+|---|---|---|
+| lit_t and lit_c | met1 | y 0.68 of each AND row, from the input driver across the AND plane |
+| prod | met2 | x 0.23 of a column, from the top of the AND plane through the column head into the buffer |
+| foot of a product column | met2 | x 1.15 of a column, through the AND plane into the column head |
+| prod_buf | met2 | x 0.69 of a column, from the buffer down through the OR plane |
+| sum and the foot of an OR row | met1 | y 0.68 and 2.04 of the output's band, as drawn, from the OR plane to the row's heads |
+| clk_and and CLK | met1 | y 0.68 and 2.04 of the column heads' band, as drawn, from the clock driver through the precharge columns to the delay chain |
+| clk_or | met1 and met2 | from the final AND's output through the clock turn and the clock return, down the precharge of every OR row at x 1.15 of that tile |
+
+The CLK pin is the input drivers' shared clock line, which runs down through them on met2 into the clock driver.
+
+### Wells, taps and power
+
+The crosspoints carry no well, rail or tap. The taps are the macro's well ties, and each tap carries a via stack on each rail up to met3. The assembler draws a met3 strap across the whole width over every band boundary and along the top and bottom edges, and these straps are the macro's VPWR and VGND pins, in turn. The rails of one net are joined only by the block's power grid, so signoff's lvs takes the pieces of VPWR and VGND as joined (`joined` in the macro's `[[cell]]`).
+
+The assembler also puts a text label, on the label purpose of its metal, on every inner net that a bench probes: clk_and, clk_or, every lit_t, lit_c, prod, prod_buf and sum. Under a planted layout fault, signoff reaches an inner net only by such a label.
+
+## The first macro
+
+`uplatile_pla_wake_4x6x3` is the macro of `tests/cases/wake_4x6x3.pla`: 4 inputs, 6 products and 3 outputs, with a chain of 2 delay stages, `uplatile_pla__clock_driver_3` and `uplatile_pla__output_inverter_1`.
+
+![uplatile_pla_wake_4x6x3 layout](images/uplatile_pla_wake_4x6x3.png)
+
+The input drivers stand at the top left beside the AND plane, the column heads and the delay chain below them, the inter-plane buffers below those, and the OR plane at the bottom with the OR rows' heads and output inverters at the right. The pictures below show the top left corner of the AND plane and the right end of the OR plane up close. `python -m uplatile.pictures --macro build/gds/uplatile_pla_wake_4x6x3.gds` draws all three, with met3 and via2 shown.
+
+![AND plane corner](images/uplatile_pla_wake_4x6x3_and_corner.png)
+
+![OR plane corner](images/uplatile_pla_wake_4x6x3_or_corner.png)
+
+### Pins
+
+Each signal pin is a met2 box at the macro's edge that covers a met2 track of the block (offset 0.23 um, pitch 0.46 um). Places are from the macro's bottom left corner, in um, as `views/lef/uplatile_pla_wake_4x6x3.lef` gives them.
+
+| Pin | Direction | Layer | Edge | Place |
+|---|---|---|---|---|
+| IN0 | input | met2 | left | y 17.58 to 17.81 |
+| IN1 | input | met2 | left | y 20.30 to 20.57 |
+| IN2 | input | met2 | left | y 23.02 to 23.33 |
+| IN3 | input | met2 | left | y 25.74 to 26.09 |
+| CLK | input | met2 | top | x 0.59 to 0.79 |
+| OUT0 | output | met2 | right | y 6.57 to 6.90 |
+| OUT1 | output | met2 | right | y 3.81 to 4.18 |
+| OUT2 | output | met2 | right | y 1.05 to 1.46 |
+| VPWR, VGND | inout | met3 | left to right | a strap over each band boundary, in turn, 0.6 um wide, and 0.3 um along the top and bottom edges |
+
+The LEF is CLASS BLOCK. Its obstructions cover li1 and met1 over the whole outline, and met2 and met3 over all of it but a clearance of 0.14 um around each pin of that layer, with any drawn metal in that clearance.
+
+### Area
+
+The macro is 64 sites by 80 tracks, 29.44 um by 27.2 um, 800.77 um2 (signoff's lvs figure). The tiles cover 615.59 um2 of it. The rest is the left column below the input drivers and the right column above the OR rows, which the floorplan leaves empty.
+
+| Part | Tiles | Area (um2) |
+|---|---:|---:|
+| taps, tap fills and the clock turn | 34 | 115.11 |
+| AND crosspoints, present and empty | 48 | 120.12 |
+| OR crosspoints, present and empty | 18 | 90.08 |
+| input drivers | 4 | 60.06 |
+| inter-plane buffers | 6 | 60.06 |
+| clock return | 1 | 55.05 |
+| column heads | 6 | 30.03 |
+| OR row heads, keepers and output inverters | 9 | 52.54 |
+| clock driver and delay chain | 4 | 32.53 |
+
+The thesis estimates a PLA's area by its equation 3.11 (section 3.4): the pull-up and pull-down cells of every product and output, a buffer for each literal, output and product line, and a crosspoint tile for each place of both planes, plus an overhead for placing them together. With the macro's own tiles (a column head of 5.0048 um2, the output inverter of 5.0048 um2 as the buffer, the AND crosspoint of 2.5024 um2) that gives 45.04 + 115.11 + 165.16 = 325.31 um2 before the overhead. The drawn macro is 2.46 times that. The equation leaves out what this macro adds for its sleep and its timing: the input latches, the keepers, the delay chain and the OR crosspoint twice the AND crosspoint's height, the tap columns that tie every device within the latch-up distance, and the empty corners of the floorplan.
+
+### Timing and power
+
+These figures come from the macro's Liberty files in `views/lib/`, which `make views` wrote from ngspice on the netlist that `signoff extract` writes, by `python -m uplatile.characterise` on commit COMMIT. Delays and slews are at a CLK slew of 0.1 ns and an OUT load of 12.873 fF, the centre of the grid, each at the slowest input vector. Setup and hold are at CLK and input slews of 0.045 ns, the least point of their grid, as the worse of the four inputs.
+
+| Figure | tt, 25 C, 1.8 V | ss, 100 C, 1.6 V |
+|---|---:|---:|
+| CLK to OUT rising, OUT0 / OUT1 / OUT2 (ps) | 864.7 / 850.1 / 843.1 | 1392.9 / 1366.1 / 1352.9 |
+| CLK to OUT falling, OUT0 / OUT1 / OUT2 (ps) | 537.1 / 521.9 / 509.9 | 841.4 / 817.2 / 799.2 |
+| OUT rising slew, OUT0 (ps) | 186.0 | 266.8 |
+| setup of an input rising / falling (ps) | 92.6 / 54.1 | 161.2 / 84.3 |
+| hold of an input rising / falling (ps) | -91.0 / -51.6 | -155.6 / -73.1 |
+| least CLK high width (ps) | 809.7 | 1302.8 |
+| least CLK low width (ps) | 548.0 | 820.9 |
+| capacitance of CLK / of each input (fF) | 27.03 / 5.04 to 5.05 | 26.55 / 5.08 to 5.09 |
+| leakage, mean of the cell (pW) | 125.4 | 205.4 |
+| leakage over its five states (pW) | 96.9 to 164.7 | 171.4 to 231.7 |
+
+The delay tables span CLK slews of 0.02 to 0.5 ns and OUT loads of 2 to 50 fF, 5 by 5. The slowest vector of each arc is found at the centre of the grid and confirmed at its four corners, and a corner that disagrees takes its own slowest. Setup and hold are searched on 2 by 2 slews of 0.045 and 0.22 ns, over every vector in which the input decides an output. Setup grows to 221.8 ps at tt and 301.5 ps at ss at the slowest slews, since it holds the settling of the literal lines. The pulse widths are searched at a CLK slew of 0.1 ns over all 16 vectors. signoff's arcs check ran on these files and passed every delay, slew, setup, hold, capacitance and leakage item at tt and ss, and the high width. It found the macro still working 30% short of the low width, which `signoff/pending` lists: the search's rule, every buffered product line and output back within 10% of its level, is stricter than the check's.
+
+### Characterisation time
+
+The macro's characterisation runs in 6 ngspice sessions a corner, beside the other cells' sessions. The first holds the delay tables, the vector picks, the capacitance and the leakage, and the others share the nine searches. `python -m uplatile.characterise` prints each session's time and the macro's total.
+
+| Run | Wall | ngspice time, tt | ngspice time, ss |
+|---|---:|---:|---:|
+| macro alone on 8 cores, commit COMMIT | 417 s | 1188 s | 1457 s |
+
+On this machine with 8 cores, the macro and the other cells fit the 10 minutes that the architecture gives the characterisation, since the longest session took 411 s and the ngspice time of everything, about 3400 s, spreads over the 8 workers. That is a sum, not a run of everything from an empty store. On 2 cores the same sum gives about 28 minutes, over that budget: the macro alone takes 44 core-minutes against the 20 for everything. The searches take most of it, since each input's setup and hold is found at every vector that it decides. 2 cores were not run.
+
 ## Personality format
 
 A personality is a Berkeley PLA file of type fd. The reader, `uplatile.pla.read`, takes these lines.
@@ -192,8 +312,11 @@ The evaluator, `uplatile.pla.evaluate`, gives every output for any input vector.
 | `python -m uplatile.pla netlist CASE` | the same for any personality |
 | `python -m uplatile.pla tiles CASE` | writes every tile's schematic into `cells/`, with the drivers sized for CASE |
 | `make pla-study` | proves the first macro on its schematic and writes `doc/pla_schematic.md` |
+| `make macro-gds` | draws the first macro alone into `build/gds/uplatile_pla_wake_4x6x3.gds`, with its tiles in `build/pla/tiles/`, as the planted fault's build does |
+| `python -m uplatile.pla gds CASE` | the same for any personality |
+| `python -m uplatile.pla views CASE --to FOLDER` | draws the macro and writes its LEF and CDL into FOLDER, `build/views` by default |
 
-The netlist writer, `uplatile.pla.netlist`, writes the macro from the personality and the tile schematics alone and never reads a layout. The netlist holds every tile subcircuit it uses, then the macro. `make` writes it with the library, and `make docs` renews the study page.
+The netlist writer, `uplatile.pla.netlist`, writes the macro from the personality and the tile schematics alone and never reads a layout. The netlist holds every tile subcircuit it uses, then the macro. `make` writes it with the library, and `make docs` renews the study page. The macro's layout comes from the assembler, and its CDL in `views/cdl/` from the netlist writer, so signoff's lvs compares two descriptions made apart.
 
 ## Sizing
 
