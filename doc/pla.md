@@ -250,7 +250,7 @@ The thesis estimates a PLA's area by its equation 3.11 (section 3.4): the pull-u
 
 ### Timing and power
 
-These figures come from the macro's Liberty files in `views/lib/`, which `make views` wrote from ngspice on the netlist that `signoff extract` writes, by `python -m uplatile.characterise` on commit COMMIT. Delays and slews are at a CLK slew of 0.1 ns and an OUT load of 12.873 fF, the centre of the grid, each at the slowest input vector. Setup and hold are at CLK and input slews of 0.045 ns, the least point of their grid, as the worse of the four inputs.
+These figures come from the macro's Liberty files in `views/lib/`, which `make views` wrote from ngspice on the netlist that `signoff extract` writes, by `python -m uplatile.characterise` on commit 1dce9cf. Delays and slews are at a CLK slew of 0.1 ns and an OUT load of 12.873 fF, the centre of the grid, each at the slowest input vector. Setup and hold are at CLK and input slews of 0.045 ns, the least point of their grid, as the worse of the four inputs.
 
 | Figure | tt, 25 C, 1.8 V | ss, 100 C, 1.6 V |
 |---|---:|---:|
@@ -273,7 +273,7 @@ The macro's characterisation runs in 6 ngspice sessions a corner, beside the oth
 
 | Run | Wall | ngspice time, tt | ngspice time, ss |
 |---|---:|---:|---:|
-| macro alone on 8 cores, commit COMMIT | 417 s | 1188 s | 1457 s |
+| macro alone on 8 cores, commit 1dce9cf | 417 s | 1188 s | 1457 s |
 
 On this machine with 8 cores, the macro and the other cells fit the 10 minutes that the architecture gives the characterisation, since the longest session took 411 s and the ngspice time of everything, about 3400 s, spreads over the 8 workers. That is a sum, not a run of everything from an empty store. On 2 cores the same sum gives about 28 minutes, over that budget: the macro alone takes 44 core-minutes against the 20 for everything. The searches take most of it, since each input's setup and hold is found at every vector that it decides. 2 cores were not run.
 
