@@ -601,7 +601,11 @@ manual's pulse width rule, which the reviewer left open.
        and must be at least as long.
      - The arcs check of ``signoff`` on the macro. Planned, the period
        bench with the thesis's widths beside the searched ones.
-     - Searched widths done: ``uplatile.characterise.macro`` finds the
-       shortest CLK high and low widths at which all 16 vectors come out
-       right on the extracted macro. The period bench is open
-       (``scope:study:min_period``).
+     - Searched widths in the Liberty: ``uplatile.characterise.macro``
+       finds the shortest CLK high and low widths at which all 16 vectors
+       come out right on the extracted macro. The arcs check does not
+       simulate the high width, and notes that no allowed input sequence
+       shows it. It finds the macro still working 30% short of the low
+       width, since the search's rule is stricter than the check's, and
+       ``signoff/pending`` lists that item. The period bench
+       is open (``scope:study:min_period``).

@@ -265,7 +265,7 @@ These figures come from the macro's Liberty files in `views/lib/`, which `make v
 | leakage, mean of the cell (pW) | 125.4 | 205.4 |
 | leakage over its five states (pW) | 96.9 to 164.7 | 171.4 to 231.7 |
 
-The delay tables span CLK slews of 0.02 to 0.5 ns and OUT loads of 2 to 50 fF, 5 by 5. The slowest vector of each arc is found at the centre of the grid and confirmed at its four corners, and a corner that disagrees takes its own slowest. Setup and hold are searched on 2 by 2 slews of 0.045 and 0.22 ns, over every vector in which the input decides an output. Setup grows to 221.8 ps at tt and 301.5 ps at ss at the slowest slews, since it holds the settling of the literal lines. The pulse widths are searched at a CLK slew of 0.1 ns over all 16 vectors. signoff's arcs check ran on these files and passed every delay, slew, setup, hold, capacitance and leakage item at tt and ss, and the high width. It found the macro still working 30% short of the low width, which `signoff/pending` lists: the search's rule, every buffered product line and output back within 10% of its level, is stricter than the check's.
+The delay tables span CLK slews of 0.02 to 0.5 ns and OUT loads of 2 to 50 fF, 5 by 5. The slowest vector of each arc is found at the centre of the grid and confirmed at its four corners, and a corner that disagrees takes its own slowest. Setup and hold are searched on 2 by 2 slews of 0.045 and 0.22 ns, over every vector in which the input decides an output. Setup grows to 221.8 ps at tt and 301.5 ps at ss at the slowest slews, since it holds the settling of the literal lines. The pulse widths are searched at a CLK slew of 0.1 ns over all 16 vectors. signoff's arcs check ran on these files in a scratch configuration of the macro alone and passed every delay, slew, setup, hold, capacitance and leakage item at tt and ss. It does not simulate the high width, and notes that no allowed input sequence shows it. It found the macro still working 30% short of the low width, which `signoff/pending` lists: the search's rule, every buffered product line and output back within 10% of its level, is stricter than the check's, which allows an output that should stand to move by half its swing and asks for under 1% push-out.
 
 ### Characterisation time
 
@@ -357,7 +357,7 @@ Both benches are commands in `benches/pla.py` that `signoff` runs on the macro's
 | race | `fall_margin_ps` | at least 1 ps |
 | race | `evaluate_ps` (t_e) and `precharge_ps` (t_p) | reported |
 
-`signoff` refuses a listed cell with no layout, so the macro's `[[cell]]` enters `signoff/uplatile.toml` only with its layout. Until then, `python -m uplatile.pla study` writes a working copy of the configuration, `build/pla/stages_N/schematic.toml`, that lists the macro with `layout = ""` and the two benches, and runs `signoff sim CONFIG race --schematic` on it. You can run a bench yourself the same way, as `signoff sim build/pla/stages_2/schematic.toml vectors --schematic --corner tt`.
+The benches are not yet entries of the macro's `[[cell]]` in `signoff/uplatile.toml`, which runs on its layout. For the schematic, `python -m uplatile.pla study` writes a working copy of the configuration, `build/pla/stages_N/schematic.toml`, that lists the macro with `layout = ""` and the two benches, and runs `signoff sim CONFIG race --schematic` on it. You can run a bench yourself the same way, as `signoff sim build/pla/stages_2/schematic.toml vectors --schematic --corner tt`.
 
 `tests/test_pla_bench.py` writes the netlist as `make pla` does and simulates it over the 16 vectors at tt with ngspice, so that a fault in the netlist writer fails the tests.
 
@@ -382,7 +382,7 @@ Two stages are the fewest that meet the rows at tt and ss, and one stage misses 
 
 | Part | Comes with |
 |---|---|
-| drawn plane tiles (crosspoints, precharge, inter-plane buffer, OR keeper and macro tap), each with LEF | the first macro drawn and signed off |
-| the macro's layout, LEF, Verilog and Liberty, and its `[[cell]]` in sign-off | the first macro drawn and signed off |
+| a least CLK low width that signoff's arcs check finds to be the edge (see Timing and power) | a search whose rule follows the check's |
 | the vectors and race rows on the extracted macro, the chain count settled there, and the `short_delay_chain` fault | the proof of the extracted macro |
 | the period and sleep benches, and the comparison with the same personality built from sky130_fd_sc_hd | the proof of the extracted macro |
+| the macro placed in the block of row cells | the macro in the routed block |
