@@ -391,6 +391,42 @@ def inputs_key(planned, cell):
     return digest.hexdigest()
 
 
+def parts_key(planned, netlist, modules):
+    """A digest of the decks of a job's parts, its netlist and the code modules that make and read them."""
+    digest = hashlib.sha256()
+    for part in planned:
+        digest.update("\n".join(part.lines).encode())
+    digest.update(Path(netlist).read_bytes())
+    for module in modules:
+        digest.update(Path(module).read_bytes())
+    return digest.hexdigest()
+
+
+def simulate_part(name, corner, part, folder, ngspice="ngspice"):
+    """Run one part of a cell's job in its own folder under the job's folder and return its parsed values."""
+    where = f"{name} at {corner.name}, part {part.number + 1} of {part.count}"
+    output = spice.run(part.lines, Path(folder) / f"part{part.number + 1}", where, ngspice)
+    return spice.parse(output, part.names, where)
+
+
+def merged_parts(where, planned, values):
+    """The values of every part, by part number, as one dict. A part without values, with other values than it
+    names, or not among the planned parts stops the merge."""
+    merged = {}
+    for part in planned:
+        found = values.get(part.number)
+        if found is None:
+            raise CharacterisationError(f"{where}: part {part.number + 1} of {part.count} has no values")
+        if set(found) != set(part.names):
+            raise CharacterisationError(f"{where}: part {part.number + 1} of {part.count} gave {len(found)} values, "
+                                        f"not the {len(part.names)} that it prints")
+        merged.update(found)
+    unplanned = sorted(set(values) - {part.number for part in planned})
+    if unplanned:
+        raise CharacterisationError(f"{where}: values of part {unplanned[0] + 1}, which is not among the {len(planned)} parts")
+    return merged
+
+
 def stored(folder, key):
     """The result stored in a job's folder if its inputs are the same, else None."""
     path = Path(folder) / "result.json"

@@ -1,7 +1,6 @@
 """PLA macro characterisation"""
 
 import argparse
-import hashlib
 import math
 import os
 import re
@@ -1282,20 +1281,12 @@ def read(values, session, where):
 
 def inputs_key(planned, netlist):
     """A digest of everything a result depends on: the decks of its parts, the netlist and the code."""
-    digest = hashlib.sha256()
-    for part in planned:
-        digest.update("\n".join(part.lines).encode())
-    digest.update(Path(netlist).read_bytes())
-    for module in (__file__, spice.__file__):
-        digest.update(Path(module).read_bytes())
-    return digest.hexdigest()
+    return job.parts_key(planned, netlist, (__file__, spice.__file__))
 
 
 def simulate(corner, part, folder, ngspice="ngspice"):
     """Run one part in its own folder under the corner's folder and return its parsed values."""
-    where = f"{CELL} at {corner.name}, part {part.number + 1} of {part.count}"
-    output = spice.run(part.lines, Path(folder) / f"part{part.number + 1}", where, ngspice)
-    return spice.parse(output, part.names, where)
+    return job.simulate_part(CELL, corner, part, folder, ngspice)
 
 
 def merge(netlist, corner, planned, values, key):
@@ -1303,18 +1294,7 @@ def merge(netlist, corner, planned, values, key):
 
     A part without values, or with other values than it names, stops the merge."""
     where = f"{CELL} at {corner.name}"
-    merged = {}
-    for part in planned:
-        found = values.get(part.number)
-        if found is None:
-            raise CharacterisationError(f"{where}: part {part.number + 1} of {part.count} has no values")
-        if set(found) != set(part.names):
-            raise CharacterisationError(f"{where}: part {part.number + 1} of {part.count} gave {len(found)} values, "
-                                        f"not the {len(part.names)} that it prints")
-        merged.update(found)
-    unplanned = sorted(set(values) - {part.number for part in planned})
-    if unplanned:
-        raise CharacterisationError(f"{where}: values of part {unplanned[0] + 1}, which is not among the {len(planned)} parts")
+    merged = job.merged_parts(where, planned, values)
     session = deck(netlist, corner)
     if set(merged) != set(session.names):
         raise CharacterisationError(f"{where}: the parts print {len(merged)} values, not the {len(session.names)} of the corner")
