@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import subprocess
 import time
 import tomllib
@@ -35,11 +36,12 @@ class StudyError(RuntimeError):
 def working_config(personality, schematic, path):
     """Write a copy of signoff/uplatile.toml that lists the macro with no layout, and its vectors and race benches.
 
-    signoff refuses a listed cell that has no layout, so the committed configuration lists the macro only with
-    its layout. `signoff sim --schematic` runs a bench on this copy."""
+    The committed configuration lists the macro with its layout, so the copy drops that entry and lists the macro
+    on its schematic instead. `signoff sim --schematic` runs a bench on this copy."""
     name = netlist.macro_name(personality)
     case = relative(personality.path)
-    lines = [CONFIG.read_text().rstrip(), "",
+    committed = re.sub(rf'\[\[cell\]\]\nname = "{re.escape(name)}"\n(?:[^\[#\n][^\n]*\n)*', "", CONFIG.read_text())
+    lines = [committed.rstrip(), "",
              "# Macro on its schematic, for signoff sim --schematic only",
              "[[cell]]", f'name = "{name}"', 'layout = ""', f'schematic = "{relative(schematic)}"',
              'lef = ""', 'verilog = ""', "row = false", ""]
