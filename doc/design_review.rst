@@ -20,8 +20,10 @@ proven on the schematic at tt and ss by the vectors and race benches through
 ``signoff sim --schematic`` (``doc/pla_schematic.md``). Its five logic tiles
 are drawn, characterised and signed off alone. Its plane tiles are drawn, the
 assembler places every tile by abutment, and the macro is extracted,
-characterised at tt and ss and listed in ``signoff/uplatile.toml``. Its
-vectors and race benches have not yet run on the extracted netlist. Each open
+characterised at tt and ss and listed in ``signoff/uplatile.toml``. On the
+extracted netlist the two-stage delay chain gives a negative rising race
+margin at tt and ss, so the race row fails there. The vectors and race
+benches are not yet entries on that netlist. Each open
 row names the row of ``signoff/pending`` that keeps it listed in every
 sign-off run until the work is done.
 
@@ -547,7 +549,9 @@ manual's pulse width rule, which the reviewer left open.
        schematic sweep in ``doc/pla_schematic.md`` gives the starting count
        and, with the planned wiring as capacitors, how much the wiring may
        take.
-     - Open (``uplatile:spec:*``, ``scope:fault:short_delay_chain``).
+     - Open. On the extracted macro the two-stage chain gives a negative
+       rising margin at tt and ss, so the race row fails
+       (``uplatile:spec:*``, ``scope:fault:short_delay_chain``).
    * - DR-20
      - Under a planted layout fault ``signoff`` probes only nets labelled
        in the top cell, so the race bench could not read clk_or and

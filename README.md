@@ -2,7 +2,7 @@
 
 uplatile is a 12-track standard-cell library for the SKY130 process (sky130A) and a generator of clock-delayed PLA macros tiled from its own leaf cells. It is made for an always-on controller that sleeps most of its life, so sleep leakage is the figure that the library is judged by. The project's own Python code draws every layout with gdsfactory, and the machine's `signoff` command proves it.
 
-This step holds the ten row cells with their timing and power views, a routed block that uses them all beside the same block built from the kit's cells, and the first PLA macro, `uplatile_pla_wake_4x6x3`. The macro is drawn from its personality by abutment of the project's own tiles, extracted, characterised at tt and ss, and passes every sign-off check that judges it but one: the arcs check finds it still working 30% short of its least CLK low width, which `signoff/pending` lists. Its vectors and race benches have run on its schematic so far, not yet on its extracted netlist, and it is not yet placed in the block. `doc/pla.md` describes it.
+This step holds the ten row cells with their timing and power views, a routed block that uses them all beside the same block built from the kit's cells, and the first PLA macro, `uplatile_pla_wake_4x6x3`. The macro is drawn from its personality by abutment of the project's own tiles, extracted, characterised at tt and ss, and passes every sign-off check that judges it but one: the arcs check finds it still working 30% short of its least CLK low width, which `signoff/pending` lists. On its extracted netlist the two-stage delay chain gives a negative rising race margin at tt and ss, so the race row fails there until the chain's count is settled. Its vectors and race benches are not yet entries on that netlist, and it is not yet placed in the block. `doc/pla.md` describes it.
 
 | Cell | Function | Sites | Size (um) | Devices |
 |---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 The PLA macro computes a two-level function of its inputs, written as a Berkeley PLA personality file, with a clock-delayed dynamic PLA built from the library's own tiles. It follows the clock-delayed PLA of the thesis Structured Logic Arrays as an Alternative to Standard Cell ASIC (section 3.2, figures 3.2 to 3.4), with a latch on every input and a keeper on every dynamic line.
 
-This guide describes the circuit, its ports and tiles, the floorplan, the first macro, the personality format, and how you build and prove the macro. In this release the first macro, `uplatile_pla_wake_4x6x3`, is drawn by abutment of the project's tiles, extracted, characterised at tt and ss and listed in sign-off with its LEF, CDL, Verilog and Liberty. Its vectors and race benches have run on its schematic, not yet on its extracted netlist, and it is not yet placed in a block. `signoff/pending` lists what is still missing.
+This guide describes the circuit, its ports and tiles, the floorplan, the first macro, the personality format, and how you build and prove the macro. In this release the first macro, `uplatile_pla_wake_4x6x3`, is drawn by abutment of the project's tiles, extracted, characterised at tt and ss and listed in sign-off with its LEF, CDL, Verilog and Liberty. On its extracted netlist the two-stage delay chain gives a negative rising race margin at tt and ss, so the race row fails there. Its vectors and race benches are not yet entries on that netlist, and it is not yet placed in a block. `signoff/pending` lists what is still missing.
 
 ## Circuit
 
@@ -16,7 +16,7 @@ The AND plane evaluates on clk_and, the clock buffered by the clock driver. The 
 
 Each input passes a latch that is transparent while CLK is low. An input that moved while the AND plane evaluates would discharge a product line that cannot recover, so with the latch an input needs only setup and hold around the rising edge of CLK.
 
-The macro's function is OUT[o] = CLK & (p1 | p2 | ...), with each product taken over the inputs latched at the rising edge of CLK. Every output returns to 0 in every precharge phase, so a block samples the outputs while CLK is high.
+The macro's function is OUT[o] = CLK & (p1 | p2 | ...), with each product taken over the inputs latched at the rising edge of CLK. Every output returns to 0 in every precharge phase. An output is valid once CLK has been high for the CLK to OUT rising delay. A block that samples the outputs while CLK is high therefore needs CLK high for that delay plus its own setup, which is longer than the least CLK high width. At the least CLK low width an output that was 1 can still be falling when CLK rises again.
 
 ## Signals and phases
 
@@ -259,8 +259,8 @@ These figures come from the macro's Liberty files in `views/lib/`, which `make v
 | OUT rising slew, OUT0 (ps) | 186.0 | 266.8 |
 | setup of an input rising / falling (ps) | 92.6 / 54.1 | 161.2 / 84.3 |
 | hold of an input rising / falling (ps) | -91.0 / -51.6 | -155.6 / -73.1 |
-| least CLK high width (ps) | 809.7 | 1302.8 |
-| least CLK low width (ps) | 548.0 | 820.9 |
+| least CLK high width, shorter than CLK to OUT rising (ps) | 809.7 | 1302.8 |
+| least CLK low width, an output can still be falling at its end (ps) | 548.0 | 820.9 |
 | capacitance of CLK / of each input (fF) | 27.03 / 5.04 to 5.05 | 26.55 / 5.08 to 5.09 |
 | leakage, mean of the cell (pW) | 125.4 | 205.4 |
 | leakage over its five states (pW) | 96.9 to 164.7 | 171.4 to 231.7 |
@@ -335,7 +335,7 @@ These are starting sizes. The inverter tile is now drawn and extracted, but the 
 
 The rising margin is the time from the last discharging prod_buf falling through 10% of VDD to clk_or rising through 10% of VDD. The falling margin is the time from clk_or falling through 10% of VDD after CLK falls to the first prod_buf rising again through 10% of VDD. Both are the least over every vector and product. t_e is the longest time from CLK rising through 50% to an output that should be 1 rising through 50%. t_p is the longest time from CLK falling through 50% to a discharged prod_buf rising again through 50%. The locked specification asks for both margins to be positive, at least 1 ps, and for the rising margin to be at least 10% of t_e, at tt and ss.
 
-The chain has the fewest stages that meet those rows at tt and ss. The count in `uplatile.pla.netlist.DELAY_STAGES` is a starting point from the schematic, and it is settled on the extracted macro.
+The chain has the fewest stages that meet those rows at tt and ss. The count in `uplatile.pla.netlist.DELAY_STAGES` is a starting point from the schematic, and it is settled on the extracted macro. On the extracted macro the two-stage chain gives a negative rising margin at tt and at ss, so the race row fails until the count is settled there.
 
 ## Benches
 
@@ -383,6 +383,6 @@ Two stages are the fewest that meet the rows at tt and ss, and one stage misses 
 | Part | Comes with |
 |---|---|
 | a least CLK low width that signoff's arcs check finds to be the edge (see Timing and power) | a search whose rule follows the check's |
-| the vectors and race rows on the extracted macro, the chain count settled there, and the `short_delay_chain` fault | the proof of the extracted macro |
+| the vectors rows on the extracted macro, the race rows that fail there with two stages, the chain count settled there, and the `short_delay_chain` fault | the proof of the extracted macro |
 | the period and sleep benches, and the comparison with the same personality built from sky130_fd_sc_hd | the proof of the extracted macro |
 | the macro placed in the block of row cells | the macro in the routed block |
