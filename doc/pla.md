@@ -335,7 +335,7 @@ These are starting sizes. The inverter tile is now drawn and extracted, but the 
 
 The rising margin is the time from the last discharging prod_buf falling through 10% of VDD to clk_or rising through 10% of VDD. The falling margin is the time from clk_or falling through 10% of VDD after CLK falls to the first prod_buf rising again through 10% of VDD. Both are the least over every vector and product. t_e is the longest time from CLK rising through 50% to an output that should be 1 rising through 50%. t_p is the longest time from CLK falling through 50% to a discharged prod_buf rising again through 50%. The locked specification asks for both margins to be positive, at least 1 ps, and for the rising margin to be at least 10% of t_e, at tt and ss.
 
-The chain has the fewest stages that meet those rows at tt and ss. The count in `uplatile.pla.netlist.DELAY_STAGES` is a starting point from the schematic, and it is settled on the extracted macro. On the extracted macro the two-stage chain gives a negative rising margin at tt and at ss, so the race row fails until the count is settled there.
+The chain is to have the fewest stages that meet those rows at tt and ss. The count in `uplatile.pla.netlist.DELAY_STAGES`, two, is a starting point from the schematic. On the extracted macro the two-stage chain gives a negative rising margin at tt and at ss, so the race row fails until the count is settled there.
 
 ## Benches
 
